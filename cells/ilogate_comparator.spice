@@ -1,100 +1,193 @@
 * ilogate_comparator: strobed comparator of (in_p - in_n) against (th_p - th_n), SR-held 1.2 V output
 *
 * Ports: in_p in_n th_p th_n strobe strobe_b dec ibc avdd dvdd vss
-*   in_p/in_n : signal (mux outputs), CM vcm (1.67-2.53 V), each 0.95-3.25 V
-*   th_p/th_n : threshold from the bench through 1 kohm each, CM 1.5 +/- 0.3 V, |diff| <= 1.1 V
-*   strobe    : 3.3 V line (ilogate_levelup y); rising edge = decide
-*   strobe_b  : complement line; not used by this first cut (only its wire load)
+*   in_p/in_n : signal (mux outputs), CM vcm (1.67-2.53 V), each 0.95-3.25 V, V_d -0.2..+1.2 V
+*   th_p/th_n : threshold from the bench through 1 kohm each; stated threshold CM 1.70 to 1.85 V,
+*               th_p - th_n from -0.2 to 1.1 V. Only npn base current flows in (I_T/beta, < 0.2 uA
+*               a pin, set by the threshold alone); the signal's mux steps move no threshold-pair
+*               node (fixed collector levels, clamped stage-1 output), so the pins see < 1 uA at
+*               any time (review C2)
+*   strobe    : 0/avdd line (ilogate_levelup y); rising edge = decide
+*   strobe_b  : complement line; not used (only its wire load)
 *   dec       : 0 / dvdd; 1 when (in_p - in_n) > (th_p - th_n); set on the rising edge of strobe,
-*               held by an SR latch until the next rising edge (strobe falling does not move it)
-*   ibc       : 10 uA sourced by ilogate_bias into the diode xmb here (node ~1.0 V)
+*               held by an SR latch until the next rising edge (strobe falling does not move it, R6)
+*   ibc       : 10 uA sourced by ilogate_bias into the diode xmb here
 *   avdd 3.0-3.6 V, dvdd 1.08-1.32 V, vss 0
-* Subtraction (review R2): a passive rppd summing network forms
-*   x_p = (in_p + th_n)/2 and x_n = (in_n + th_p)/2, so x_p - x_n = ((in_p-in_n) - (th_p-th_n))/2,
-*   linear for any threshold, at a CM of (vcm + 1.5)/2 whatever the corner. The signal arms are
-*   longer than the threshold arms by the bench's 1 kohm minus the mux R_on (~0.4 kohm at tt), so
-*   both inputs see equal total source resistance (error ~ th * dR_mux / 26 kohm).
-* Preamp: npn pair, 8 separate Nx=1 instances a side (2.6 mV sigma V_BE each -> ~1.3 mV pair at x,
-*   ~2.6 mV referred to the input difference), 190 uA tail, hv nmos cascodes whose gate tracks the
-*   common emitter (replica: npn diode + nmos diode on the emitter node), so V_CE ~ V_BE ~ 0.75 V at
-*   any input CM (no npn above 1.5 V), 6 kohm rppd loads (gain ~20).
-* Latch: sg13_hv StrongARM clocked by strobe (precharged high while strobe is low), level-down hv
-*   inverters powered from dvdd, lv NOR SR latch and lv output inverter on dvdd.
-* Quiescent current from avdd: ~0.22 mA (tail 200 uA, two 10 uA bias branches); latch dynamic only.
-*   The summing network draws ~(vcm - 1.5)/52 kohm ~ 12 uA from the mux/integrator into the bench.
+*
+* Subtraction (reviews R2, C2, V2): two identical emitter-degenerated npn pairs, one on the signal,
+*   one on the threshold, whose collector currents are summed crosswise (o_a: signal p + threshold
+*   n, o_b: signal n + threshold p). At V_d = V_th both pairs carry the same currents, so the trip
+*   point does not hang on their nonlinearity; each pair stays unsaturated past 1.1 V
+*   (I_T R_E/2 = 75 uA x 16.25 k = 1.2 V). The pairs' different CMs (vcm against the threshold CM)
+*   are made harmless by long degenerated tails and cascoded folds.
+* Settling after the mux step (the channel switches the comparator from the other path, in reset at
+*   V_d ~ 0, to the held V_d one slot, 6.25 ns, before strobe): the first cut's collectors followed
+*   their bases through pmos cascodes gated from emitter-resistor taps, so a 1.1 V step moved each
+*   signal collector by ~0.3 V (charge taken from o), the stage-1 output swung +-0.4 V, drove the
+*   threshold-side cascodes into triode (dragging the threshold collectors, whose C_bc then pulled
+*   ~6 uA from the threshold pins) and saturated stage 2: 8.8 mV trip error at ss_hot. Now:
+*   - every pmos cascode gate sits on a fixed level above its own pair's tail (gp_*: p sides, gn_*:
+*     n sides, from a 5 uA rppd string into the tail, decoupled to it), so no collector follows the
+*     differential input: c_p ~ E + 1.2 V, c_n ~ E + 0.75 V (E the pair's emitter CM), which keeps
+*     V_BC <= 0.3 V where decisions are made (V_d = V_th in -0.2..1.1 V) and V_CE <= 1.5 V at any
+*     V_d, V_th at every corner. The p/n asymmetry of V_CE (Early) is the same in both pairs at the
+*     trip, so it cancels;
+*   - anti-parallel Schottky diodes (kit schottky_nbl1) clamp o_a - o_b to ~ +-0.3 V: the cascodes
+*     stay saturated and stage 2 recovers from a bounded state; at the trip they carry nothing;
+*   - the stage-1 loads are narrow rppd (less capacitance on o), stage 2 runs at twice the current
+*     (10 k loads), and the fold-cascode gate line vbpc carries a 0.68 pF decoupling capacitor
+*     (the collector steps kicked it and, through the folds, o).
+* Stage 2: degenerated npn pair (6 instances a side) with nmos cascodes (gate = replica of its own
+*   emitter + V_BE + V_GS) and rppd loads, gain ~6. Latch: sg13_hv StrongARM clocked by strobe, hv
+*   inverters, hv nmos set/reset pull-downs into an lv cross-coupled latch on dvdd (SR hold), lv
+*   output inverter.
+* Self-heating: every npn here is Nx=1 at <= 15 uA and <= 1.5 V (<= 25 uW: under 0.3 K with the
+*   kit's rth of 11 kK/W), so selft=0 leaves the kit's thermal node out (doc/failures.md F13).
+* Quiescent current from avdd: ~0.47 mA at tt (4 x 86 uA folds, ~90 uA stage 2, 2 x 5 uA level
+*   strings, ~25 uA bias and replicas; ibc's 10 uA not included); latch dynamic only.
 
 .subckt ilogate_comparator in_p in_n th_p th_n strobe strobe_b dec ibc avdd dvdd vss
-* --- passive subtraction: rppd arms (w=1u), 260 ohm/sq ---
-xrsp in_p xp vss rppd w=1u l=98.6u ; signal arm 25.6 kohm = 25 k + 1 k (bench th) - 0.4 k (mux R_on); matched to xrsn
-xrsn in_n xn vss rppd w=1u l=98.6u ; matched to xrsp
-xrtn th_n xp vss rppd w=1u l=96.3u ; threshold arm 25 kohm; sets x settling tau ~13k*45f ~0.6 ns; matched to xrtp
-xrtp th_p xn vss rppd w=1u l=96.3u ; matched to xrtn
-cw_xp xp vss 10f ; wire load estimate
-cw_xn xn vss 10f ; wire load estimate
-* --- bias: ibc diode and mirrors (l=2u for matching and output resistance) ---
-xmb ibc ibc vss vss sg13_hv_nmos w=2u l=2u ; ibc diode, 10 uA, ~1.0 V
-xmt e ibc vss vss sg13_hv_nmos w=40u l=2u ng=10 ; tail 200 uA = 20x diode; Vdsat ~0.25 V < e min 0.55 V
-xmn6 pb ibc vss vss sg13_hv_nmos w=2u l=2u ; 10 uA into the pmos reference diode (1x)
-xmp6 pb pb avdd avdd sg13_hv_pmos w=4u l=2u ; pmos reference diode, 10 uA
-xmp5 vgc pb avdd avdd sg13_hv_pmos w=4u l=2u ; 10 uA into the cascode-gate replica (1x of xmp6)
-* --- cascode gate replica: vgc = e + V_BE + V_GS(cascode density) ---
-xm5 vgc vgc s5 vss sg13_hv_nmos w=1u l=0.45u ; 10 uA, same density as xm3/xm4 (10u at ~95 uA) so V_CE(pair) = V_BE(xq5)
-xq5 s5 s5 e vss npn13G2 Nx=1 ; diode, 10 uA into e (pair gets 190 uA); V_BE sets the pair's V_CE ~0.75 V
-* --- npn input pair: 8 separate instances a side (no m=), matched ---
-xq1a c1 xp e vss npn13G2 Nx=1 ; side p, 12 uA each; matched to xq2*
-xq1b c1 xp e vss npn13G2 Nx=1 ; side p
-xq1c c1 xp e vss npn13G2 Nx=1 ; side p
-xq1d c1 xp e vss npn13G2 Nx=1 ; side p
-xq1e c1 xp e vss npn13G2 Nx=1 ; side p
-xq1f c1 xp e vss npn13G2 Nx=1 ; side p
-xq1g c1 xp e vss npn13G2 Nx=1 ; side p
-xq1h c1 xp e vss npn13G2 Nx=1 ; side p
-xq2a c2 xn e vss npn13G2 Nx=1 ; side n, matched to xq1*
-xq2b c2 xn e vss npn13G2 Nx=1 ; side n
-xq2c c2 xn e vss npn13G2 Nx=1 ; side n
-xq2d c2 xn e vss npn13G2 Nx=1 ; side n
-xq2e c2 xn e vss npn13G2 Nx=1 ; side n
-xq2f c2 xn e vss npn13G2 Nx=1 ; side n
-xq2g c2 xn e vss npn13G2 Nx=1 ; side n
-xq2h c2 xn e vss npn13G2 Nx=1 ; side n
-* --- cascodes and loads (pa_n falls when x_p > x_n) ---
-xm3 pa_n vgc c1 vss sg13_hv_nmos w=10u l=0.45u ; cascode, 95 uA, keeps npn V_CE ~0.75 V; matched to xm4
-xm4 pa_p vgc c2 vss sg13_hv_nmos w=10u l=0.45u ; matched to xm3
-xrl1 avdd pa_n vss rppd w=1u l=23u ; load 6 kohm: 0.57 V drop, gain ~20, tau ~6k*30f = 0.2 ns; matched to xrl2
-xrl2 avdd pa_p vss rppd w=1u l=23u ; matched to xrl1
-cw_pa_n pa_n vss 10f ; wire load estimate
-cw_pa_p pa_p vss 10f ; wire load estimate
-* --- StrongARM latch on avdd, evaluates while strobe is high ---
-xsat sat strobe vss vss sg13_hv_nmos w=4u l=0.45u ; clocked tail, ~1 mA peak for fast regeneration
-xs1 d1 pa_p sat vss sg13_hv_nmos w=4u l=0.45u ; input pair 4u/0.45u: 7 mV sigma, /20 preamp gain; matched to xs2
-xs2 d2 pa_n sat vss sg13_hv_nmos w=4u l=0.45u ; matched to xs1
-xs3 sa_n sa_p d1 vss sg13_hv_nmos w=2u l=0.45u ; cross-coupled nmos; matched to xs4
-xs4 sa_p sa_n d2 vss sg13_hv_nmos w=2u l=0.45u ; matched to xs3
-xs5 sa_n sa_p avdd avdd sg13_hv_pmos w=2u l=0.45u ; cross-coupled pmos; matched to xs6
-xs6 sa_p sa_n avdd avdd sg13_hv_pmos w=2u l=0.45u ; matched to xs5
+* --- bias: ibc diode with beta helpers (the gate lines carry ~20 pF and must settle at power-up) ---
+xmb ibc gl sb vss sg13_hv_nmos w=60u l=12u ng=6 ; ibc diode (closed through xmh), 10 uA; unit of the stage-1 tails
+xrsb sb vss vss rppd w=1u l=20u ; diode degeneration 5.2 k (52 mV at 10 uA), as the tails' 650 ohm at 80 uA
+xmh avdd ibc gl vss sg13_hv_nmos w=4u l=1u ; beta helper: drives the tail gate line from avdd, ibc sees one small gate
+xmhl gl gl vss vss sg13_hv_nmos w=1u l=4u ; bleed (~2 uA) keeps the helper conducting
+xmts t_s gl sts vss sg13_hv_nmos w=480u l=12u ng=48 ; signal-pair tail 80 uA (8 units); l=12u for r_o (trip error ~ tail V_DS); matched to xmtt
+xrsts sts vss vss rppd w=8u l=20u ; tail degeneration 650 ohm (52 mV): r_o x2.5; matched to xrstt
+xmtt t_t gl stt vss sg13_hv_nmos w=480u l=12u ng=48 ; threshold-pair tail, identical to xmts
+xrstt stt vss vss rppd w=8u l=20u ; matched to xrsts
+xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V < e2 min 0.2 V stage-2 tail ~45 uA (not critical); Vdsat ~0.15 V < e2 min 0.25 V
+xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos reference
+xrspb spb vss vss rppd w=1u l=20u ; as xrsb
+xmpd vbpd vbp avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (gate line closed through xmph); folds are 8.6x
+xmph vss vbpd vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
+xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20)
+xmpr vgc2 vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the stage-2 cascode replica
+xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.35 V at 5 uA: keeps the fold cascodes saturated up to c_p ~2.4 V at avdd 3.0 V, fold V_SD >= 0.4 V fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner
+xmpcn vbpc gl vss vss sg13_hv_nmos w=30u l=12u ng=3 ; 5 uA (half unit) into xmpc
+* --- stage 1: signal pair, R_E/2 = 16.25 k a side (75 uA x R_E/2 = 1.2 V: linear past 1.1 V) ---
+xqsp1 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal pair p side, 1 of 8 separate instances (2.6 mV V_BE sigma each); matched to xqsn*, xqtp*, xqtn*
+xqsp2 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp3 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp4 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp5 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp6 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp7 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsp8 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal p side
+xqsn1 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal pair n side, 1 of 8; matched to xqsp*
+xqsn2 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn3 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn4 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn5 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn6 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn7 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xqsn8 c_sn in_n e_sn vss npn13G2 Nx=1 selft=0 ; signal n side
+xresp e_sp t_s vss rppd w=3.4u l=212.5u ; R_E/2 = 16.25 k; 722 um2 a side for ~0.06% matching; matched to xresn, xretp, xretn
+xresn e_sn t_s vss rppd w=3.4u l=212.5u ; matched to xresp
+* --- stage 1: threshold pair, identical ---
+xqtp1 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold pair p side, 1 of 8; identical to the signal pair
+xqtp2 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp3 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp4 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp5 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp6 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp7 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtp8 c_tp th_p e_tp vss npn13G2 Nx=1 selft=0 ; threshold p side
+xqtn1 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold pair n side, 1 of 8; matched to xqtp*
+xqtn2 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn3 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn4 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn5 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn6 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn7 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xqtn8 c_tn th_n e_tn vss npn13G2 Nx=1 selft=0 ; threshold n side
+xretp e_tp t_t vss rppd w=3.4u l=212.5u ; matched to xresp
+xretn e_tn t_t vss rppd w=3.4u l=212.5u ; matched to xresp
+* --- stage 1 folds: pmos source 86 uA into each collector, pmos cascode (gate on a fixed level) to the sum ---
+xmfsp f_sp vbp avdd avdd sg13_hv_pmos w=224u l=7u ng=16 ; fold 86 uA > 0.9 I_T at V_d 1.1 V; 1570 um2: ~0.05% sigma; matched to xmfsn, xmftp, xmftn
+xmgsp c_sp vbpc f_sp f_sp sg13_hv_pmos w=32u l=0.45u ng=2 ; fold cascode: c_sp sees 20 fF, not the fold's 250 fF (slew at 14 uA); fold V_SD fixed
+xmfsn f_sn vbp avdd avdd sg13_hv_pmos w=224u l=7u ng=16 ; matched to xmfsp
+xmgsn c_sn vbpc f_sn f_sn sg13_hv_pmos w=32u l=0.45u ng=2 ; fold cascode: c_sn sees 20 fF, not the fold's 250 fF (slew at 14 uA); fold V_SD fixed; matched to xmgsp
+xmftp f_tp vbp avdd avdd sg13_hv_pmos w=224u l=7u ng=16 ; matched to xmfsp
+xmgtp c_tp vbpc f_tp f_tp sg13_hv_pmos w=32u l=0.45u ng=2 ; fold cascode: c_tp sees 20 fF, not the fold's 250 fF (slew at 14 uA); fold V_SD fixed; matched to xmgsp
+xmftn f_tn vbp avdd avdd sg13_hv_pmos w=224u l=7u ng=16 ; matched to xmfsp
+xmgtn c_tn vbpc f_tn f_tn sg13_hv_pmos w=32u l=0.45u ng=2 ; fold cascode: c_tn sees 20 fF, not the fold's 250 fF (slew at 14 uA); fold V_SD fixed; matched to xmgsp
+xmcsp o_a gp_s c_sp c_sp sg13_hv_pmos w=48u l=0.8u ng=3 ; cascode, own well: c_sp = gp_s + |V_GS|, fixed; wide so |V_GS| moves < 0.1 V between 10 and 84 uA; matched to the other three
+xmcsn o_b gn_s c_sn c_sn sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
+xmctp o_b gp_t c_tp c_tp sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
+xmctn o_a gn_t c_tn c_tn sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
+xrla o_a vss vss rppd w=1.2u l=57u ; load 12.4 k: o ~1.2 V at 92 uA; narrow (68 um2) for a fast o node, its mismatch is ~1.5 mV at the input; matched to xrlb
+xrlb o_b vss vss rppd w=1.2u l=57u ; matched to xrla
+cw_o_a o_a vss 10f ; wire load estimate
+cw_o_b o_b vss 10f ; wire load estimate
+* --- stage 2: degenerated npn pair (its C_be loads o: /4 by degeneration), nmos cascodes, rppd loads ---
+xq2a1 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side, 1 of 6 (1.5 mV pair offset at o, /A1 0.7; 6 x 7 fF of C_be is what o can slew); matched to xq2b*
+xq2a2 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side
+xq2a3 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side
+xq2a4 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side
+xq2a5 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side
+xq2a6 c2a o_a e2a vss npn13G2 Nx=1 selft=0 ; stage 2 a side
+xq2b1 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side, 1 of 6; matched to xq2a*
+xq2b2 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
+xq2b3 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
+xq2b4 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
+xq2b5 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
+xq2b6 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
+xre2a e2a e2 vss rppd w=2u l=9u ; degeneration 1.17 k at 45 uA (g_m R 2): halves the C_be that o drives; matched to xre2b
+xre2b e2b e2 vss rppd w=2u l=9u ; matched to xre2a
+xmc2a pa vgc2 c2a vss sg13_hv_nmos w=10u l=0.45u ; cascode 45 uA (density of the 5 uA replica x 0.9), keeps c2a ~ o_a (V_BC ~ 0.1 V); matched to xmc2b
+xmc2b pb vgc2 c2b vss sg13_hv_nmos w=10u l=0.45u ; matched to xmc2a
+xmr2 vgc2 vgc2 r2 vss sg13_hv_nmos w=1u l=0.45u ; replica of the cascode at 5 uA (same density), source at ~c2
+xqr2 r2 r2 e2 vss npn13G2 Nx=1 selft=0 ; replica V_BE: r2 = e2 + V_BE ~ o CM - 80 mV
+xrca avdd pa vss rppd w=2u l=77u ; load 10 k: 0.45 V drop, gain 10k/(1.17k + 1/g_m) ~ 6, pole at pa twice as fast as 20 k; matched to xrcb
+xrcb avdd pb vss rppd w=2u l=77u ; matched to xrca
+cw_pa pa vss 10f ; wire load estimate
+cw_pb pb vss 10f ; wire load estimate
+* --- StrongARM latch on avdd, evaluates while strobe is high (sa_n falls when pa > pb, i.e. V_d > V_th) ---
+xsat sat strobe vss vss sg13_hv_nmos w=1u l=1u ; clocked tail, weak on purpose: limits the latch current so the input pair runs at low overdrive (offset), ~0.2 mA peak
+xs1 d1 pa sat vss sg13_hv_nmos w=8u l=0.8u ; input pair 8u/0.8u (2.5 mV sigma each); matched to xs2
+xs2 d2 pb sat vss sg13_hv_nmos w=8u l=0.8u ; matched to xs1
+xs3 sa_n sa_p d1 vss sg13_hv_nmos w=4u l=0.6u ; cross-coupled nmos; matched to xs4
+xs4 sa_p sa_n d2 vss sg13_hv_nmos w=4u l=0.6u ; matched to xs3
+xs5 sa_n sa_p avdd avdd sg13_hv_pmos w=4u l=0.6u ; cross-coupled pmos; matched to xs6
+xs6 sa_p sa_n avdd avdd sg13_hv_pmos w=4u l=0.6u ; matched to xs5
 xs7 sa_n strobe avdd avdd sg13_hv_pmos w=1u l=0.45u ; precharge while strobe low; matched to xs8
 xs8 sa_p strobe avdd avdd sg13_hv_pmos w=1u l=0.45u ; matched to xs7
 xs9 d1 strobe avdd avdd sg13_hv_pmos w=1u l=0.45u ; precharge of the pair drains (no memory); matched to xs10
 xs10 d2 strobe avdd avdd sg13_hv_pmos w=1u l=0.45u ; matched to xs9
 cw_sa_n sa_n vss 3f ; wire load estimate
 cw_sa_p sa_p vss 3f ; wire load estimate
-* --- level-down: hv inverters powered from dvdd (hv gates take the 3.3 V swing) ---
-xld1n s sa_n vss vss sg13_hv_nmos w=1u l=0.45u ; s = not sa_n (set), 0 while precharged; matched to xld2n
-xld1p s sa_n dvdd dvdd sg13_hv_pmos w=4u l=0.45u ; |Vgs| only dvdd: wide for speed at 1.08 V; matched to xld2p
-xld2n r sa_p vss vss sg13_hv_nmos w=1u l=0.45u ; r = not sa_p (reset); matched to xld1n
-xld2p r sa_p dvdd dvdd sg13_hv_pmos w=4u l=0.45u ; matched to xld1p
-* --- lv NOR SR latch on dvdd: q = nor(r, qb), qb = nor(s, q); holds while s = r = 0 ---
-xn1a q r vss vss sg13_lv_nmos w=0.5u l=0.13u ; NOR q, input r
-xn1b q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ; NOR q, input qb
-xp1a q1m r dvdd dvdd sg13_lv_pmos w=2u l=0.13u ; series pmos 2x2 for NOR pull-up
-xp1b q qb q1m dvdd sg13_lv_pmos w=2u l=0.13u ; series pmos
-xn2a qb s vss vss sg13_lv_nmos w=0.5u l=0.13u ; NOR qb, input s
-xn2b qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ; NOR qb, input q
-xp2a q2m s dvdd dvdd sg13_lv_pmos w=2u l=0.13u ; series pmos
-xp2b qb q q2m dvdd sg13_lv_pmos w=2u l=0.13u ; series pmos
-* --- output inverter: dec = not qb = q (buffers the latch from the logic input and wire) ---
+* --- hv inverters on avdd: set/reset pulses, 0 while precharged; skewed low so the common dip does not fire ---
+xisn set sa_n vss vss sg13_hv_nmos w=2u l=0.45u ; strong nmos: output stays 0 until sa_n falls well below mid-rail; matched to xirn
+xisp set sa_n avdd avdd sg13_hv_pmos w=1u l=0.45u ; weak pmos (threshold ~1 V); matched to xirp
+xirn rst sa_p vss vss sg13_hv_nmos w=2u l=0.45u ; matched to xisn
+xirp rst sa_p avdd avdd sg13_hv_pmos w=1u l=0.45u ; matched to xisp
+* --- SR latch on dvdd: lv cross-coupled inverters, hv nmos pull-downs (gates at avdd, drains <= dvdd) ---
+xlsn qb set vss vss sg13_hv_nmos w=1u l=0.45u ; set: pulls qb low (q high); Vgs = avdd beats the lv pmos
+xlrn q rst vss vss sg13_hv_nmos w=1u l=0.45u ; reset: pulls q low
+xl1n q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ; latch inverter q = not qb
+xl1p q qb dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ; weak pull-up so the hv nmos wins
+xl2n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ; latch inverter qb = not q
+xl2p qb q dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ; weak pull-up so the hv nmos wins
+xldn qd q vss vss sg13_lv_nmos w=0.3u l=0.13u ; dummy load on q, balances the output inverter on qb
+xldp qd q dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u ; dummy
+* --- output inverter: dec = not qb = q ---
 xon dec qb vss vss sg13_lv_nmos w=1u l=0.13u ; drives a std-cell flop input + wire (~20 fF)
 xop dec qb dvdd dvdd sg13_lv_pmos w=2u l=0.13u ; 2x nmos
 cw_dec dec vss 10f ; wire load estimate
 cw_strobe_b strobe_b vss 5f ; wire load estimate (unused line)
+xda1 o_a o_b vss schottky_nbl1 Nx=1 ; clamp o_a - o_b at ~ +0.3 V (32 uA): keeps the cascodes saturated and stage 2 recoverable after a 1.1 V mux step; 0 V across at the trip; matched to xda2
+xda2 o_b o_a vss schottky_nbl1 Nx=1 ; clamp at ~ -0.3 V; matched to xda1
+* --- collector levels: per pair a 5 uA string from the fold line into its tail, decoupled to the tail ---
+xmis gp_s vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA (half the 26u reference) into the signal pair's level string; matched to xmit
+xr1s gp_s gn_s vss rppd w=1u l=477u ; 124 k: p-side cascode gate 0.62 V above the n side's (c_p - c_n ~0.45 V with the V_GS difference); matched to xr1t
+xr2s gn_s t_s vss rppd w=1u l=230u ; 60 k: n-side cascode gate 0.3 V above the tail, c_n ~ E + 0.75 V; matched to xr2t
+xcps gp_s t_s cap_cmim w=18u l=18u ; 0.49 pF: holds gp_s against the cascodes' C_gs/C_gd kicks (the string is 100 k); matched to xcpt
+xcns gn_s t_s cap_cmim w=18u l=18u ; 0.49 pF, as xcps; matched to xcnt
+xmit gp_t vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the threshold pair's string; matched to xmis
+xr1t gp_t gn_t vss rppd w=1u l=477u ; matched to xr1s
+xr2t gn_t t_t vss rppd w=1u l=230u ; matched to xr2s
+xcpt gp_t t_t cap_cmim w=18u l=18u ; matched to xcps
+xcnt gn_t t_t cap_cmim w=18u l=18u ; matched to xcns
+xcpc vbpc avdd cap_cmim w=26u l=26u ; 1 pF: the fold-cascode gate line (5 uA, ~30 k) held against the collectors' kicks through C_gd
 .ends ilogate_comparator

@@ -9,8 +9,8 @@
 .subckt ilogate_core avdd dvdd vss in_p in_n iref vth_p vth_n int_a int_b rst_a rst_b sel_a strobe dec
 xbias iref ibp ibi_a ibi_b ibc vcm vcasc vrefin avdd vss ilogate_bias
 xpre in_p in_n vrefin pre_p pre_n vcasc ibp avdd vss ilogate_preamp
-xinta pre_p pre_n a_p a_n vcm sint_a sint_a_b srst_a srst_a_b ibi_a avdd vss ilogate_integrator
-xintb pre_p pre_n b_p b_n vcm sint_b sint_b_b srst_b srst_b_b ibi_b avdd vss ilogate_integrator
+xinta pre_p pre_n a_p a_n fa_p fa_n vcm sint_a sint_a_b srst_a srst_a_b ibi_a avdd vss ilogate_integrator
+xintb pre_p pre_n b_p b_n fb_p fb_n vcm sint_b sint_b_b srst_b srst_b_b ibi_b avdd vss ilogate_integrator
 xmux a_p a_n b_p b_n ssel ssel_b m_p m_n avdd vss ilogate_mux
 xcmp m_p m_n vth_p vth_n sstb sstb_b dec ibc avdd dvdd vss ilogate_comparator
 xlu_ia int_a sint_a sint_a_b avdd dvdd vss ilogate_levelup
@@ -19,6 +19,12 @@ xlu_ra rst_a srst_a srst_a_b avdd dvdd vss ilogate_levelup
 xlu_rb rst_b srst_b srst_b_b avdd dvdd vss ilogate_levelup
 xlu_sel sel_a ssel ssel_b avdd dvdd vss ilogate_levelup
 xlu_stb strobe sstb sstb_b avdd dvdd vss ilogate_levelup
+* Each FDA output (integrator port fo_p / fo_n) joins its output node (out_p / out_n) here; the
+* stability bench opens these wires as its loop break.
+rwa_p fa_p a_p 1 ; wire resistance estimate, also the stability bench's loop break
+rwa_n fa_n a_n 1 ; wire resistance estimate, also the stability bench's loop break
+rwb_p fb_p b_p 1 ; wire resistance estimate, also the stability bench's loop break
+rwb_n fb_n b_n 1 ; wire resistance estimate, also the stability bench's loop break
 * Preamp outputs run to both integrators (about 150 um of metal each way).
 cw_pre_p pre_p vss 40f ; wire load estimate
 cw_pre_n pre_n vss 40f ; wire load estimate
