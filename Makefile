@@ -7,8 +7,13 @@ KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP := $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE := build/seq/ilogate_seq.spice
+# Drawn blocks: one KLayout script each (layout/CELL.py) writes build/gds/CELL.gds; `make layout-png`
+# rewrites the committed pictures doc/layout_CELL.png with the same scripts.
+KLAYOUT_PY := $(or $(PYTHON_EXE),python3)
+DRAWN := ilogate_preamp ilogate_integrator
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all seq channel test pytest signoff pending clean
+.PHONY: all seq layout layout-png channel test pytest signoff pending crossings pedestal-channel clean
 
 all: channel
 
@@ -21,7 +26,17 @@ build/seq/ilogate_seq.v: rtl/ilogate_seq.sv rtl/synth_seq.tcl
 $(SEQ_SPICE): build/seq/ilogate_seq.v ilogate/verilog_to_spice.py
 	$(PYTHON) -m ilogate.verilog_to_spice $< $(KIT_STDCELL)/spice/sg13g2_stdcell.spice $@
 
-channel: seq
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) $< $@
+
+layout-png:
+	mkdir -p build/gds
+	@set -e; for c in $(DRAWN); do KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$$c.py build/gds/$$c.gds --png doc/layout_$$c.png; done
+
+channel: seq layout
 	signoff sim signoff/ilogate.toml channel --corner tt
 
 test: pytest signoff pending
@@ -29,12 +44,31 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"
 	@cat signoff/pending
+
+# Crossings of the ranges (outside CI): each block's shortest bench once at each crossing corner of
+# signoff/crossings/ilogate_crossings.toml, one ngspice run per core; each run's output is in
+# build/crossings/BENCH_CORNER.log and its rows are collected in build/crossings/summary.txt.
+CROSS_CONFIG := signoff/crossings/ilogate_crossings.toml
+CROSS_CORNERS := ff_hot_lowv ss_hot_bcs ff_cold_wcs ss_hot_rbcs_cwcs
+CROSS_BENCHES := comparator stability gain
+
+crossings: seq layout
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done | \
+	  xargs -P $$(nproc) -L 1 sh -c 'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h "^row " build/crossings/*.log | sort > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+
+# The pedestal row on the whole channel (outside CI), to compare with the core-driven bench.
+pedestal-channel: seq layout
+	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
+	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
 
 clean:
 	rm -rf build

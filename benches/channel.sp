@@ -13,8 +13,9 @@
 * decision does not hang on the gain's corner spread. Window 2 takes 10 pC and window 3 none
 * (back to back), window 4 none after A's 10 pC (same path); window 18 is a 30 pC over-range pulse.
 *
-* A window is an error when hit (sampled 12.5 ns after the window closed) differs from the expected
-* decision, when hit_win names the wrong path, or when its held value (V(out_p) - V(out_n) of its
+* A window is an error when hit (sampled 12.5 ns after the window closed) differs from the decision
+* that its held value calls for against the threshold (left unjudged, and counted in near_threshold,
+* within 5 mV of it: review C2), when hit_win names the wrong path, or when its held value (V(out_p) - V(out_n) of its
 * integrator just before the strobe, less that path's pedestal) is off from 100 uV/fC times its
 * charge by more than 20% or 5 mV, whichever is larger (architecture section 6). errors counts
 * windows 0..17; overrange_errors counts windows 18..21 (window 18's held value is not judged, it
@@ -23,6 +24,7 @@
 .param vthr=0.1 vthr2=0.8 tth={te0 + 10*twin + 5n}
 .param tp={te0 + 0.5n - tline}
 .csparam vhalf={vdd/2}
+.csparam dhalf={dvdd/2}
 
 * Pulses (pC at the anode): windows 2:10/0.843, 5:3, 6:0.4, 7:6, 8:2.5, 9:0.2, 10:11.9, 11:4,
 * 13:11.9, 14:4, 15:11.9, 18:30, 21:11.9. exp(i1 i2 td1 tau1 td2 tau2) with td2 = td1 is
@@ -42,9 +44,9 @@ ip18 far_p vss exp(0 {30p/5n} {tp + 18*twin} 5n {tp + 18*twin} 10n)
 ip21 far_p vss exp(0 {11.9p/5n} {tp + 21*twin} 5n {tp + 21*twin} 10n)
 
 .control
-save i(vq_p) i(vq_n) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c1) v(xdut.xcore.xcmp.c2) v(xdut.xcore.xcmp.e) v(xdut.xcore.xinta.xfda.coln) v(xdut.xcore.xinta.xfda.colp) v(xdut.xcore.xinta.xfda.e) v(xdut.xcore.xintb.xfda.coln) v(xdut.xcore.xintb.xfda.colp) v(xdut.xcore.xintb.xfda.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)
+save i(vq_p) i(vq_n) v(clk) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c_sp) v(xdut.xcore.xcmp.e_sp) v(xdut.xcore.xcmp.c_sn) v(xdut.xcore.xcmp.e_sn) v(xdut.xcore.xcmp.c_tp) v(xdut.xcore.xcmp.e_tp) v(xdut.xcore.xcmp.c_tn) v(xdut.xcore.xcmp.e_tn) v(xdut.xcore.xcmp.c2a) v(xdut.xcore.xcmp.e2a) v(xdut.xcore.xcmp.c2b) v(xdut.xcore.xcmp.e2b) v(xdut.xcore.xinta.coln) v(xdut.xcore.xinta.colp) v(xdut.xcore.xinta.e) v(xdut.xcore.xintb.coln) v(xdut.xcore.xintb.colp) v(xdut.xcore.xintb.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)
 let tstop = te0 + 576n
-tran 0.2n $&tstop $&tsave 0.2n uic
+tran 0.2n $&tstop $&tsave 0.2n
 let idiff = i(vq_n) - i(vq_p)
 let vda = v(xdut.xcore.a_p) - v(xdut.xcore.a_n)
 let vdb = v(xdut.xcore.b_p) - v(xdut.xcore.b_n)
@@ -55,6 +57,9 @@ let gnom = 1e11
 let nw = 22
 let errors = 0
 let overrange_errors = 0
+let near_threshold = 0
+let dly_a = 0
+let dly_b = 0
 let ped_a = 0
 let ped_b = 0
 let w = 0
@@ -70,6 +75,16 @@ while w < nw
     meas tran toff when v(xdut.xcore.sint_b)=vhalf fall=$&k
   end
   meas tran qw integ idiff from=$&ton to=$&toff
+  * delay from the clk edge that opens the window to its switch edge (review C8)
+  let kc = 4 + 4*w
+  meas tran tclk when v(clk)=dhalf rise=$&kc
+  let dly = (ton - tclk)*1e9
+  if isb = 0 and dly > dly_a
+    let dly_a = dly
+  end
+  if isb = 1 and dly > dly_b
+    let dly_b = dly
+  end
   * The strobe of window w is the (w+1)-th strobe after reset; the held value just before it.
   let ks = w + 1
   meas tran tstb when v(xdut.xcore.sstb)=vhalf rise=$&ks
@@ -91,7 +106,10 @@ while w < nw
     let ped_b = vheld - gnom*qw
   end
   let ped = ped_a*(1 - isb) + ped_b*isb
-  let expect = (gnom*qw + ped) gt vthw
+  * The decision is judged against the held value that this run measured (review C2); one within
+  * 5 mV of its threshold is left unjudged and listed (near_threshold).
+  let expect = vheld gt vthw
+  let near = abs(vheld - vthw) lt 5m
   let got = hitw gt 0.6
   let pathok = (winw gt 0.6) eq (isb gt 0.5)
   let dev = abs(vheld - ped - gnom*qw)
@@ -100,8 +118,9 @@ while w < nw
     let allow = 5m
   end
   let heldok = (dev le allow) or (w lt 2) or (w eq 18)
-  let bad = (got ne expect) or (pathok eq 0) or (heldok eq 0)
-  echo "window $&w path $&isb q_pc $&qw held_v $&vheld ped_v $&ped vth_v $&vthw expect $&expect hit $&got win_ok $&pathok held_ok $&heldok"
+  let bad = ((got ne expect) and (near eq 0)) or (pathok eq 0) or (heldok eq 0)
+  let near_threshold = near_threshold + near
+  echo "window $&w path $&isb q_pc $&qw held_v $&vheld ped_v $&ped vth_v $&vthw expect $&expect near $&near hit $&got win_ok $&pathok held_ok $&heldok"
   if w < 18
     let errors = errors + bad
   else
@@ -110,46 +129,30 @@ while w < nw
   let w = w + 1
 end
 print ped_a ped_b
-print errors overrange_errors
+print errors overrange_errors near_threshold
+* window_delay_ns: the largest clk-edge to switch-edge delay of A's, then B's windows
+let window_delay_ns = dly_a
+print window_delay_ns
+let window_delay_ns = dly_b
+print window_delay_ns
 * vce_max_v: the largest collector-emitter voltage of the npn pairs (preamp, both FDAs, comparator)
 * and of the vrefin follower's npn over the saved run (review R5: at most 1.5 V in any state).
-let vce_max_v = 0
-let vce = vecmax(v(xdut.xcore.xpre.cp) - v(xdut.xcore.xpre.ep1))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xpre.cn) - v(xdut.xcore.xpre.en1))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xinta.xfda.colp) - v(xdut.xcore.xinta.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xinta.xfda.coln) - v(xdut.xcore.xinta.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xintb.xfda.colp) - v(xdut.xcore.xintb.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xintb.xfda.coln) - v(xdut.xcore.xintb.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xcmp.c1) - v(xdut.xcore.xcmp.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xcmp.c2) - v(xdut.xcore.xcmp.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xbias.c1) - v(xdut.xcore.vrefin))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
+let vce = vector(13)
+let vce[0] = vecmax(v(xdut.xcore.xpre.cp) - v(xdut.xcore.xpre.ep1))
+let vce[1] = vecmax(v(xdut.xcore.xpre.cn) - v(xdut.xcore.xpre.en1))
+let vce[2] = vecmax(v(xdut.xcore.xinta.colp) - v(xdut.xcore.xinta.e))
+let vce[3] = vecmax(v(xdut.xcore.xinta.coln) - v(xdut.xcore.xinta.e))
+let vce[4] = vecmax(v(xdut.xcore.xintb.colp) - v(xdut.xcore.xintb.e))
+let vce[5] = vecmax(v(xdut.xcore.xintb.coln) - v(xdut.xcore.xintb.e))
+let vce[6] = vecmax(v(xdut.xcore.xbias.c1) - v(xdut.xcore.vrefin))
+let vce[7] = vecmax(v(xdut.xcore.xcmp.c_sp) - v(xdut.xcore.xcmp.e_sp))
+let vce[8] = vecmax(v(xdut.xcore.xcmp.c_sn) - v(xdut.xcore.xcmp.e_sn))
+let vce[9] = vecmax(v(xdut.xcore.xcmp.c_tp) - v(xdut.xcore.xcmp.e_tp))
+let vce[10] = vecmax(v(xdut.xcore.xcmp.c_tn) - v(xdut.xcore.xcmp.e_tn))
+let vce[11] = vecmax(v(xdut.xcore.xcmp.c2a) - v(xdut.xcore.xcmp.e2a))
+let vce[12] = vecmax(v(xdut.xcore.xcmp.c2b) - v(xdut.xcore.xcmp.e2b))
+let vce_max_v = vecmax(vce)
+echo "largest V_CE of each npn group: $&vce"
 print vce_max_v
 .endc
 .end

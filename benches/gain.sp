@@ -15,7 +15,7 @@ ip3 far_p vss exp(0 {5p/5n} {tp + 3*twin} 5n {tp + 3*twin} 10n)
 .control
 save i(vq_p) i(vq_n) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
 let tstop = te0 + 111n
-tran 0.2n $&tstop $&tsave 0.2n uic
+tran 0.2n $&tstop $&tsave 0.2n
 let idiff = i(vq_n) - i(vq_p)
 let vda = v(xdut.xcore.a_p) - v(xdut.xcore.a_n)
 let vdb = v(xdut.xcore.b_p) - v(xdut.xcore.b_n)

@@ -2,12 +2,12 @@
 * the PMT line and anode capacitance on in_p, the same network without a source on in_n, the pin
 * ammeters, the reference current and the threshold. Included by every deck, through stimulus.inc
 * for the whole-channel transients, directly by the AC and noise decks on ilogate_core.
-.param tline=2n vthr=0.1 vthr2=0.1 tth=1 s0=0 tramp=200n
+.param tline=2n vthr=0.1 vthr2=0.1 tth=1 s0=1 tramp=200n vthcm=1.775
 
 * Supplies: avdd and dvdd are the corner's (vdd, dvdd); vss is the ground of the chip. In a
-* transient they start at s0 times their value and reach it at tramp; every transient starts from
-* all nodes at 0 V (uic), because ngspice finds no DC operating point of the whole channel from
-* scratch (doc/failures.md). A DC or AC analysis takes their dc value.
+* transient they start at s0 times their value and reach it at tramp: s0 = 1 (flat supplies) for
+* the benches that start from the DC operating point, s0 = 0 with uic for the startup bench, which
+* starts from all nodes at 0 V. A DC or AC analysis takes their dc value.
 vavdd avdd 0 dc {vdd} pwl(0 {s0*vdd} {tramp} {vdd})
 vdvdd dvdd 0 dc {dvdd} pwl(0 {s0*dvdd} {tramp} {dvdd})
 vvss vss 0 0
@@ -74,10 +74,11 @@ vq_n pin_n in_n dc 0
 iiref vss iref dc 10u
 riref iref vss 1meg
 
-* Threshold: th_p - th_n = vthr at a common mode of 1.5 V, each side through 1 kohm; a deck may
-* step it to vthr2 at tth (1 ns ramp).
-vthp_src thp_src vss pwl(0 {1.5 + vthr/2} {tth} {1.5 + vthr/2} {tth + 1n} {1.5 + vthr2/2})
+* Threshold: th_p - th_n = vthr at a common mode of vthcm, each side through 1 kohm; a deck may
+* step it to vthr2 at tth (1 ns ramp). vthcm sits inside the comparator's stated threshold CM
+* range (cells/ilogate_comparator.spice).
+vthp_src thp_src vss pwl(0 {vthcm + vthr/2} {tth} {vthcm + vthr/2} {tth + 1n} {vthcm + vthr2/2})
 rthp thp_src vth_p 1k
-vthn_src thn_src vss pwl(0 {1.5 - vthr/2} {tth} {1.5 - vthr/2} {tth + 1n} {1.5 - vthr2/2})
+vthn_src thn_src vss pwl(0 {vthcm - vthr/2} {tth} {vthcm - vthr/2} {tth + 1n} {vthcm - vthr2/2})
 rthn thn_src vth_n 1k
 

@@ -28,9 +28,9 @@ ip14 far_p vss exp(0 {11.9p/5n} {tp + 14*twin} 5n {tp + 14*twin} 10n)
 ip15 far_p vss exp(0 {11.3p/5n} {tp + 15*twin} 5n {tp + 15*twin} 10n)
 
 .control
-save i(vq_p) i(vq_n) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
+save i(vq_p) i(vq_n) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(in_n) v(in_p) v(xdut.xcore.xbias.c1) v(xdut.xcore.xbias.vbn) v(xdut.xcore.xinta.vs_n) v(xdut.xcore.xinta.vs_p) v(xdut.xcore.xinta.coln) v(xdut.xcore.xinta.colp) v(xdut.xcore.xintb.vs_n) v(xdut.xcore.xintb.vs_p) v(xdut.xcore.xintb.coln) v(xdut.xcore.xintb.colp) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.m_p) v(xdut.xcore.m_n) v(vth_p) v(vth_n) v(xdut.xcore.xcmp.c_sp) v(xdut.xcore.xcmp.c_sn) v(xdut.xcore.xcmp.c_tp) v(xdut.xcore.xcmp.c_tn) v(xdut.xcore.xcmp.o_a) v(xdut.xcore.xcmp.o_b) v(xdut.xcore.xcmp.c2a) v(xdut.xcore.xcmp.c2b)
 let tstop = te0 + 411n
-tran 0.2n $&tstop $&tsave 0.2n uic
+tran 0.2n $&tstop $&tsave 0.2n
 let idiff = i(vq_n) - i(vq_p)
 let vda = v(xdut.xcore.a_p) - v(xdut.xcore.a_n)
 let vdb = v(xdut.xcore.b_p) - v(xdut.xcore.b_n)
@@ -103,5 +103,25 @@ while p < 2
   print g_uv_fc inl_ratio inl_pct
   let p = p + 1
 end
+* vbc_max_v: the largest base-collector voltage over the run (pulses of 0.1 to 10 pC, their holds
+* and resets) of the preamp pair, both FDA pairs, the vrefin follower and the comparator's signal,
+* threshold and stage-2 pairs (review V1: at most 0.3 V).
+let vbc = vector(13)
+let vbc[0] = vecmax(v(in_p) - v(xdut.xcore.xpre.cp))
+let vbc[1] = vecmax(v(in_n) - v(xdut.xcore.xpre.cn))
+let vbc[2] = vecmax(v(xdut.xcore.xinta.vs_p) - v(xdut.xcore.xinta.colp))
+let vbc[3] = vecmax(v(xdut.xcore.xinta.vs_n) - v(xdut.xcore.xinta.coln))
+let vbc[4] = vecmax(v(xdut.xcore.xintb.vs_p) - v(xdut.xcore.xintb.colp))
+let vbc[5] = vecmax(v(xdut.xcore.xintb.vs_n) - v(xdut.xcore.xintb.coln))
+let vbc[6] = vecmax(v(xdut.xcore.xbias.vbn) - v(xdut.xcore.xbias.c1))
+let vbc[7] = vecmax(v(xdut.xcore.m_p) - v(xdut.xcore.xcmp.c_sp))
+let vbc[8] = vecmax(v(xdut.xcore.m_n) - v(xdut.xcore.xcmp.c_sn))
+let vbc[9] = vecmax(v(vth_p) - v(xdut.xcore.xcmp.c_tp))
+let vbc[10] = vecmax(v(vth_n) - v(xdut.xcore.xcmp.c_tn))
+let vbc[11] = vecmax(v(xdut.xcore.xcmp.o_a) - v(xdut.xcore.xcmp.c2a))
+let vbc[12] = vecmax(v(xdut.xcore.xcmp.o_b) - v(xdut.xcore.xcmp.c2b))
+let vbc_max_v = vecmax(vbc)
+echo "largest V_BC of each npn group: $&vbc"
+print vbc_max_v
 .endc
 .end

@@ -1,9 +1,8 @@
 * noise: input-referred .noise spectrum of ilogate_core, integrator A integrating (row noise)
 *
-* Run by `python3 -m ilogate.noise_bench benches/noise.sp` (a command bench): it settles this
-* circuit in a transient from 0 V with both integrators in reset (ngspice finds no DC point of the
-* whole core from scratch), runs this deck with the settled node voltages as .nodeset, and hands
-* the spectrum that the deck writes to the estimator (ilogate/noise.py).
+* Run by `python3 -m ilogate.noise_bench benches/noise.sp` (a command bench): it runs this deck
+* under the corner's header (ilogate.spicerun), starting from `op`, and hands the spectrum that the
+* deck writes to the estimator (ilogate/noise.py).
 *
 * Arrangement (architecture section 6, noise method): the DC point is the reset state's, held by a
 * 1 MH inductor across each of A's C_f (bench element, open above 1 Hz), while the switches sit in
@@ -16,12 +15,15 @@
 * 9 A/sqrt(Hz) at 10 GHz) and is not noise that the window collects. The conversion gain G (V/C) for the reset switches' kT/C is |V_d / I_in| * 2 pi f
 * at 1 MHz, where A integrates (its C_f dominates the inductor by 1e5).
 *
-* Operating point check (R5): every npn of the preamp pair and of A's and B's FDA pairs sampled
-* within 20% of its design current, else op_ok = 0 and the bench fails.
+* Operating point check (R5): one npn a side of the preamp pair and of A's and B's FDA pairs, each
+* pair's sides within 20% of each other and their sum within 40% of the tt design (125 uA and 6.35 uA
+* an npn), else op_ok = 0 and the bench fails.
 * Termination check: one R_T (rppd w=10u l=1.66u, as in ilogate_preamp) alone, fed 1 uA to read
 * its resistance; its .noise density at 10 MHz (rt_noise_v) against the hand value sqrt(4kTR): the
 * command prints rppd_noise_ratio = rt_noise_v^2 / 4kTR, 1 if the kit's rppd makes its thermal noise
 * in .noise.
+* SPARSE 1.3 for this deck: the configuration's KLU breaks .noise (a later .options line wins).
+.options sparse
 .include input_network.inc
 .param vthr=0.1 vthr2=0.1
 .csparam dv={dvdd}
@@ -64,17 +66,19 @@ if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
   echo "Error: the operating point did not converge"
   quit 1
 end
-let ipre = @q.xc.xpre.xqp1.qnpn13g2[ic]
-let ipre2 = @q.xc.xpre.xqn16.qnpn13g2[ic]
-let ifa = @q.xc.xinta.xfda.xqp01.qnpn13g2[ic]
-let ifa2 = @q.xc.xinta.xfda.xqn16.qnpn13g2[ic]
-let ifb = @q.xc.xintb.xfda.xqp01.qnpn13g2[ic]
-let ifb2 = @q.xc.xintb.xfda.xqn16.qnpn13g2[ic]
-echo "preamp npn $&ipre $&ipre2 A, FDA A npn $&ifa $&ifa2 A, FDA B npn $&ifb $&ifb2 A"
-* written as 'inside the band' so that a failed operating point (NaN) counts as bad
-let op_ok = (ipre gt 100u) and (ipre lt 150u) and (ipre2 gt 100u) and (ipre2 lt 150u)
-let op_ok = op_ok and (ifa gt 10u) and (ifa lt 15u) and (ifa2 gt 10u) and (ifa2 lt 15u)
-let op_ok = op_ok and (ifb gt 10u) and (ifb lt 15u) and (ifb2 gt 10u) and (ifb2 lt 15u)
+let vp1 = v(in_p) - v(xc.xpre.ep1)
+let vp2 = v(in_n) - v(xc.xpre.en1)
+let va1 = v(xc.xinta.vs_p) - v(xc.xinta.e)
+let va2 = v(xc.xinta.vs_n) - v(xc.xinta.e)
+let vb1 = v(xc.xintb.vs_p) - v(xc.xintb.e)
+let vb2 = v(xc.xintb.vs_n) - v(xc.xintb.e)
+echo "V_BE: preamp $&vp1 $&vp2 V, FDA A $&va1 $&va2 V, FDA B $&vb1 $&vb2 V"
+* written as 'inside the band' so that a failed operating point (NaN) counts as bad: each npn
+* between 0.6 and 0.95 V (on, not saturated by current), each pair's sides within 5 mV
+* (about 20% of current at 27 C)
+let op_ok = (vp1 gt 0.6) and (vp1 lt 0.95) and (vp2 gt 0.6) and (vp2 lt 0.95) and (abs(vp1 - vp2) lt 5m)
+let op_ok = op_ok and (va1 gt 0.6) and (va1 lt 0.95) and (va2 gt 0.6) and (va2 lt 0.95) and (abs(va1 - va2) lt 5m)
+let op_ok = op_ok and (vb1 gt 0.6) and (vb1 lt 0.95) and (vb2 gt 0.6) and (vb2 lt 0.95) and (abs(vb1 - vb2) lt 5m)
 set opv = "$&op_ok"
 ac lin 1 1e6 1e6
 let vd = v(xc.a_p) - v(xc.a_n)

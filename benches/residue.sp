@@ -16,7 +16,7 @@ ip3 far_p vss pwl(0 0 {tp + 3*twin} 0 {tp + 3*twin + 0.2n} 2.5m {tp + 3*twin + 4
 .control
 save i(vq_p) i(vq_n) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin)
 let tstop = te0 + 161n
-tran 0.2n $&tstop $&tsave 0.2n uic
+tran 0.2n $&tstop $&tsave 0.2n
 let idiff = i(vq_n) - i(vq_p)
 let vda = v(xdut.xcore.a_p) - v(xdut.xcore.a_n)
 let vdb = v(xdut.xcore.b_p) - v(xdut.xcore.b_n)

@@ -1,17 +1,19 @@
 * stability: loop gain and phase margin of the integrators' loops and of the vrefin regulator
-* (rows pm_integrate, pm_reset, pm_common_mode; own row pm_vrefin; review R5, second review case 2)
+* (rows pm_integrate, pm_reset, pm_common_mode; own rows pm_vrefin and vbc_op; review R5, C1, second
+* review case 2)
 *
-* Run by `python3 -m ilogate.acbench benches/stability.sp` (a command bench): ngspice finds no DC
-* point of the whole core from scratch, so the command first settles this same circuit in a
-* transient from 0 V with both integrators in reset (the alter lines before the first analysis
-* below are applied there too), writes the node voltages, and runs this deck with them as
-* .nodeset. Each operating point is then checked (op_ok: every npn of the preamp pair and of both
-* FDA pairs within 20% of its design current, else the bench fails).
-*
-* ilogate_core with its phase lines held by sources at logic levels, both input networks connected.
-* Loop probes (Tian's two-injection method, exact with the loading on both sides): each FDA output
-* wire rw_p / rw_n (1 ohm) is opened and a 0 V source from the FDA output (fo) to the output node
-* (out) carries a voltage injection, a current source into fo a current injection. Antiphase
+* ilogate_core with its phase lines held by sources at logic levels, both input networks connected;
+* every operating point comes from `op` from scratch (the core has a DC point at every corner, review
+* C1). Each is checked (review R5): V_BE of one npn a side of the preamp pair and of both FDA
+* pairs between 0.6 and 0.95 V and each pair's two sides within 5 mV (about 20% of current), else
+* the deck stops with an error and the run fails (node voltages only, so that the check reads the
+* extracted blocks as well as the schematics). vbc_max_v is the largest base-collector
+* voltage of the npns of the signal path (preamp pair, both FDA pairs, comparator pairs, vrefin
+* follower) over the operating points: at most 0.3 V (review C1).
+* Loop probes (Tian's two-injection method, exact with the loading on both sides): the core's wire
+* estimate from each FDA output (integrator port fo_p / fo_n) to its output node (out_p / out_n),
+* rwa_p, rwa_n, rwb_p, rwb_n (1 ohm), is opened and a 0 V source from fo to out carries a voltage
+* injection, a current source into fo a current injection. Antiphase
 * injection on the two sides gives the differential loop, in-phase the common-mode loop.
 * Integrate state: S_int closed, S_rst open; a 1 MH inductor across each C_f (bench element, open
 * above 1 Hz) gives the reset state's DC point. Reset state: S_rst closed, S_int open. The vrefin
@@ -33,14 +35,14 @@ xc avdd dvdd vss in_p in_n iref vth_p vth_n int_a int_b rst_a rst_b sel_a strobe
 cdec dec vss 5f
 
 * Probes of integrator A and B (x = FDA output side, y = output node side).
-vpa_p xc.xinta.fo_p xc.a_p dc 0 ac 0
-ipa_p 0 xc.xinta.fo_p dc 0 ac 0
-vpa_n xc.xinta.fo_n xc.a_n dc 0 ac 0
-ipa_n 0 xc.xinta.fo_n dc 0 ac 0
-vpb_p xc.xintb.fo_p xc.b_p dc 0 ac 0
-ipb_p 0 xc.xintb.fo_p dc 0 ac 0
-vpb_n xc.xintb.fo_n xc.b_n dc 0 ac 0
-ipb_n 0 xc.xintb.fo_n dc 0 ac 0
+vpa_p xc.fa_p xc.a_p dc 0 ac 0
+ipa_p 0 xc.fa_p dc 0 ac 0
+vpa_n xc.fa_n xc.a_n dc 0 ac 0
+ipa_n 0 xc.fa_n dc 0 ac 0
+vpb_p xc.fb_p xc.b_p dc 0 ac 0
+ipb_p 0 xc.fb_p dc 0 ac 0
+vpb_n xc.fb_n xc.b_n dc 0 ac 0
+ipb_n 0 xc.fb_n dc 0 ac 0
 * DC-only paths across each C_f (vg_p to out_n, vg_n to out_p).
 lfa_p xc.xinta.vg_p xc.a_n 1meg
 lfa_n xc.xinta.vg_n xc.a_p 1meg
@@ -52,15 +54,15 @@ ipv 0 xc.xbias.y dc 0 ac 0
 ivload xc.vrefin vss dc 0
 
 .control
-alter @r.xc.xinta.rw_p[resistance]=1e12
-alter @r.xc.xinta.rw_n[resistance]=1e12
-alter @r.xc.xintb.rw_p[resistance]=1e12
-alter @r.xc.xintb.rw_n[resistance]=1e12
+alter @r.xc.rwa_p[resistance]=1e12
+alter @r.xc.rwa_n[resistance]=1e12
+alter @r.xc.rwb_p[resistance]=1e12
+alter @r.xc.rwb_n[resistance]=1e12
 alter @r.xc.xbias.rwv[resistance]=1e12
 * Control vectors live in the const plot, which every analysis plot sees; results are carried
 * out of an analysis plot through string variables.
 setplot const
-let op_ok = 1
+let vbc_max_v = -1
 let st = 1
 * state 1: both integrators in reset; state 2: both integrating (DC point held by the inductors)
 while st le 2
@@ -80,23 +82,45 @@ while st le 2
     echo "Error: the operating point did not converge"
     quit 1
   end
-  * operating point check (R5): preamp npns 125 uA, FDA npns 12.5 uA, each within 20%
-  let ipre = @q.xc.xpre.xqp1.qnpn13g2[ic]
-  let ipre2 = @q.xc.xpre.xqn16.qnpn13g2[ic]
-  let ifa = @q.xc.xinta.xfda.xqp01.qnpn13g2[ic]
-  let ifa2 = @q.xc.xinta.xfda.xqn16.qnpn13g2[ic]
-  let ifb = @q.xc.xintb.xfda.xqp01.qnpn13g2[ic]
-  let ifb2 = @q.xc.xintb.xfda.xqn16.qnpn13g2[ic]
-  echo "state $&st: preamp npn $&ipre $&ipre2 A, FDA A npn $&ifa $&ifa2 A, FDA B npn $&ifb $&ifb2 A"
-  * written as 'inside the band' so that a failed operating point (NaN) counts as bad
-  let good = (ipre gt 100u) and (ipre lt 150u) and (ipre2 gt 100u) and (ipre2 lt 150u)
-  let good = good and (ifa gt 10u) and (ifa lt 15u) and (ifa2 gt 10u) and (ifa2 lt 15u)
-  let good = good and (ifb gt 10u) and (ifb lt 15u) and (ifb2 gt 10u) and (ifb2 lt 15u)
-  let bad = 1 - good
-  set opbad = "$&bad"
+  * operating point check (R5): V_BE of one npn a side of each pair
+  let vp1 = v(in_p) - v(xc.xpre.ep1)
+  let vp2 = v(in_n) - v(xc.xpre.en1)
+  let va1 = v(xc.xinta.vs_p) - v(xc.xinta.e)
+  let va2 = v(xc.xinta.vs_n) - v(xc.xinta.e)
+  let vb1 = v(xc.xintb.vs_p) - v(xc.xintb.e)
+  let vb2 = v(xc.xintb.vs_n) - v(xc.xintb.e)
+  echo "V_BE: preamp $&vp1 $&vp2 V, FDA A $&va1 $&va2 V, FDA B $&vb1 $&vb2 V"
+  * written as 'inside the band' so that a failed operating point (NaN) counts as bad: each npn
+  * between 0.6 and 0.95 V (on, not saturated by current), each pair's sides within 5 mV
+  * (about 20% of current at 27 C)
+  let good = (vp1 gt 0.6) and (vp1 lt 0.95) and (vp2 gt 0.6) and (vp2 lt 0.95) and (abs(vp1 - vp2) lt 5m)
+  let good = good and (va1 gt 0.6) and (va1 lt 0.95) and (va2 gt 0.6) and (va2 lt 0.95) and (abs(va1 - va2) lt 5m)
+  let good = good and (vb1 gt 0.6) and (vb1 lt 0.95) and (vb2 gt 0.6) and (vb2 lt 0.95) and (abs(vb1 - vb2) lt 5m)
+  if good = 0
+    echo "Error: operating point check failed in state $&st (an input pair is off or unbalanced)"
+    quit 1
+  end
+  * base-collector voltages of the signal path's npns at this operating point (review C1)
+  let vbc = vector(13)
+  let vbc[0] = v(in_p) - v(xc.xpre.cp)
+  let vbc[1] = v(in_n) - v(xc.xpre.cn)
+  let vbc[2] = v(xc.xinta.vs_p) - v(xc.xinta.colp)
+  let vbc[3] = v(xc.xinta.vs_n) - v(xc.xinta.coln)
+  let vbc[4] = v(xc.xintb.vs_p) - v(xc.xintb.colp)
+  let vbc[5] = v(xc.xintb.vs_n) - v(xc.xintb.coln)
+  let vbc[6] = v(xc.xbias.vbn) - v(xc.xbias.c1)
+  let vbc[7] = v(xc.m_p) - v(xc.xcmp.c_sp)
+  let vbc[8] = v(xc.m_n) - v(xc.xcmp.c_sn)
+  let vbc[9] = v(vth_p) - v(xc.xcmp.c_tp)
+  let vbc[10] = v(vth_n) - v(xc.xcmp.c_tn)
+  let vbc[11] = v(xc.xcmp.o_a) - v(xc.xcmp.c2a)
+  let vbc[12] = v(xc.xcmp.o_b) - v(xc.xcmp.c2b)
+  let vbcm = vecmax(vbc)
+  echo "state $&st: largest V_BC $&vbcm V (preamp, FDA A, FDA B, vrefin follower, comparator signal, threshold and stage-2 pairs: $&vbc)"
+  set vbcv = "$&vbcm"
   setplot const
-  if $opbad
-    let op_ok = 0
+  if $vbcv gt vbc_max_v
+    let vbc_max_v = $vbcv
   end
   * path 0 = A, 1 = B; mode 0 = differential (antiphase injection), 1 = common mode (in phase)
   let path = 0
@@ -116,7 +140,7 @@ while st le 2
       ac dec 20 1e4 1e10
       set pu = $curplot
       if path = 0
-        let vxu = v(xc.xinta.fo_p)
+        let vxu = v(xc.fa_p)
         let ixu = i(vpa_p)
         alter @vpa_p[acmag] = 0
         alter @vpa_n[acmag] = 0
@@ -125,7 +149,7 @@ while st le 2
         alter @ipa_n[acmag] = 1
         alter @ipa_n[acphase] = $&ph
       else
-        let vxu = v(xc.xintb.fo_p)
+        let vxu = v(xc.fb_p)
         let ixu = i(vpb_p)
         alter @vpb_p[acmag] = 0
         alter @vpb_n[acmag] = 0
@@ -136,13 +160,13 @@ while st le 2
       end
       ac dec 20 1e4 1e10
       if path = 0
-        let vxd = v(xc.xinta.fo_p)
+        let vxd = v(xc.fa_p)
         let ixd = i(vpa_p)
         alter @ipa_p[acmag] = 0
         alter @ipa_n[acmag] = 0
         alter @ipa_n[acphase] = 0
       else
-        let vxd = v(xc.xintb.fo_p)
+        let vxd = v(xc.fb_p)
         let ixd = i(vpb_p)
         alter @ipb_p[acmag] = 0
         alter @ipb_n[acmag] = 0
@@ -266,6 +290,6 @@ echo "pm_cm_deg = $&pm_cm_deg_b"
 echo "fu_int_mhz = $&fu_int_mhz_a"
 echo "fu_int_mhz = $&fu_int_mhz_b"
 echo "pm_vrefin_deg = $&pm_vrefin_deg"
-echo "op_ok = $&op_ok"
+echo "vbc_max_v = $&vbc_max_v"
 .endc
 .end

@@ -19,7 +19,7 @@ ip4 far_p vss exp(0 {11.9p/5n} {tp + 4*twin} 5n {tp + 4*twin} 10n)
 ip7 far_p vss exp(0 {11.9p/5n} {tp + 7*twin} 5n {tp + 7*twin} 10n)
 
 .control
-save i(vq_p) i(vq_n) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c1) v(xdut.xcore.xcmp.c2) v(xdut.xcore.xcmp.e) v(xdut.xcore.xinta.xfda.coln) v(xdut.xcore.xinta.xfda.colp) v(xdut.xcore.xinta.xfda.e) v(xdut.xcore.xintb.xfda.coln) v(xdut.xcore.xintb.xfda.colp) v(xdut.xcore.xintb.xfda.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)
+save i(vq_p) i(vq_n) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c_sp) v(xdut.xcore.xcmp.e_sp) v(xdut.xcore.xcmp.c_sn) v(xdut.xcore.xcmp.e_sn) v(xdut.xcore.xcmp.c_tp) v(xdut.xcore.xcmp.e_tp) v(xdut.xcore.xcmp.c_tn) v(xdut.xcore.xcmp.e_tn) v(xdut.xcore.xcmp.c2a) v(xdut.xcore.xcmp.e2a) v(xdut.xcore.xcmp.c2b) v(xdut.xcore.xcmp.e2b) v(xdut.xcore.xinta.coln) v(xdut.xcore.xinta.colp) v(xdut.xcore.xinta.e) v(xdut.xcore.xintb.coln) v(xdut.xcore.xintb.colp) v(xdut.xcore.xintb.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)
 let tstop = te0 + 232n
 tran 0.2n $&tstop 0 0.2n uic
 let idiff = i(vq_n) - i(vq_p)
@@ -70,11 +70,15 @@ end
 let ped_a = vh[2] - gnom*qs[2]
 let ped_b = vh[3] - gnom*qs[3]
 let errors = 0
+let near_threshold = 0
 let w = 0
 while w < nw
   let isb = w - 2*floor(w/2)
   let ped = ped_a*(1 - isb) + ped_b*isb
-  let expect = (gnom*qs[w] + ped) gt vt[w]
+  * judged against the held value that this run measured (review C2); within 5 mV of the
+  * threshold a decision is left unjudged and listed (near_threshold)
+  let expect = vh[w] gt vt[w]
+  let near = abs(vh[w] - vt[w]) lt 5m
   let got = hs[w] gt 0.6
   let pathok = (ws[w] gt 0.6) eq (isb gt 0.5)
   let dev = abs(vh[w] - ped - gnom*qs[w])
@@ -83,55 +87,35 @@ while w < nw
     let allow = 5m
   end
   let heldok = dev le allow
-  let bad = (got ne expect) or (pathok eq 0) or (heldok eq 0)
+  let bad = ((got ne expect) and (near eq 0)) or (pathok eq 0) or (heldok eq 0)
+  let near_threshold = near_threshold + near
   let qpc = qs[w]*1e12
   let held = vh[w]
-  echo "window $&w path $&isb q_pc $&qpc held_v $&held ped_v $&ped expect $&expect hit $&got win_ok $&pathok held_ok $&heldok"
+  echo "window $&w path $&isb q_pc $&qpc held_v $&held ped_v $&ped expect $&expect near $&near hit $&got win_ok $&pathok held_ok $&heldok"
   let errors = errors + bad
   let w = w + 1
 end
 meas tran tfirst when v(xdut.xcore.sstb)=vhalf td=$&tsave rise=1
 let early_strobes = tfirst lt toff0
-print ped_a ped_b errors early_strobes
+print ped_a ped_b errors early_strobes near_threshold
 * vce_max_v: the largest collector-emitter voltage of the npn pairs (preamp, both FDAs, comparator)
 * and of the vrefin follower's npn over the saved run (review R5: at most 1.5 V in any state).
-let vce_max_v = 0
-let vce = vecmax(v(xdut.xcore.xpre.cp) - v(xdut.xcore.xpre.ep1))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xpre.cn) - v(xdut.xcore.xpre.en1))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xinta.xfda.colp) - v(xdut.xcore.xinta.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xinta.xfda.coln) - v(xdut.xcore.xinta.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xintb.xfda.colp) - v(xdut.xcore.xintb.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xintb.xfda.coln) - v(xdut.xcore.xintb.xfda.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xcmp.c1) - v(xdut.xcore.xcmp.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xcmp.c2) - v(xdut.xcore.xcmp.e))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
-let vce = vecmax(v(xdut.xcore.xbias.c1) - v(xdut.xcore.vrefin))
-if vce > vce_max_v
-  let vce_max_v = vce
-end
+let vce = vector(13)
+let vce[0] = vecmax(v(xdut.xcore.xpre.cp) - v(xdut.xcore.xpre.ep1))
+let vce[1] = vecmax(v(xdut.xcore.xpre.cn) - v(xdut.xcore.xpre.en1))
+let vce[2] = vecmax(v(xdut.xcore.xinta.colp) - v(xdut.xcore.xinta.e))
+let vce[3] = vecmax(v(xdut.xcore.xinta.coln) - v(xdut.xcore.xinta.e))
+let vce[4] = vecmax(v(xdut.xcore.xintb.colp) - v(xdut.xcore.xintb.e))
+let vce[5] = vecmax(v(xdut.xcore.xintb.coln) - v(xdut.xcore.xintb.e))
+let vce[6] = vecmax(v(xdut.xcore.xbias.c1) - v(xdut.xcore.vrefin))
+let vce[7] = vecmax(v(xdut.xcore.xcmp.c_sp) - v(xdut.xcore.xcmp.e_sp))
+let vce[8] = vecmax(v(xdut.xcore.xcmp.c_sn) - v(xdut.xcore.xcmp.e_sn))
+let vce[9] = vecmax(v(xdut.xcore.xcmp.c_tp) - v(xdut.xcore.xcmp.e_tp))
+let vce[10] = vecmax(v(xdut.xcore.xcmp.c_tn) - v(xdut.xcore.xcmp.e_tn))
+let vce[11] = vecmax(v(xdut.xcore.xcmp.c2a) - v(xdut.xcore.xcmp.e2a))
+let vce[12] = vecmax(v(xdut.xcore.xcmp.c2b) - v(xdut.xcore.xcmp.e2b))
+let vce_max_v = vecmax(vce)
+echo "largest V_CE of each npn group: $&vce"
 print vce_max_v
 .endc
 .end

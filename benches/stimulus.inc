@@ -7,10 +7,10 @@
 * so that te0, the first rising edge that samples it high, opens A's first window (ilogate_seq).
 * Window w (A for even w, B for odd) opens at te0 + w*twin at the clk edge; its switch edge is later
 * by the logic's and the level-up's delay, which the decks measure.
-* Every transient starts from all nodes at 0 V: the supplies ramp in 200 ns and the bias settles with
-* the clock stopped low and rst_n low until tc0 = 1 us (the slowest line, the preamp's tail mirror,
-* settles to 1 mV in about 0.8 us after the ramp at tt). Decks save their data from tsave = tc0 - 20 ns on.
-.param tslot=6.25n twin=25n tc0=1u te0={tc0 + 3*tslot}
+* A transient starts from the channel's DC operating point (rst_n low, both integrators in reset);
+* the clock starts at tc0 = 20 ns. The startup bench instead starts from all nodes at 0 V with the
+* supplies ramping (its own tc0). Decks save their data from tsave = tc0 - 20 ns on.
+.param tslot=6.25n twin=25n tc0=20n te0={tc0 + 3*tslot}
 .csparam tsave={tc0 - 20n}
 .csparam te0={te0}
 

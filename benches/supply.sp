@@ -9,7 +9,7 @@
 .control
 save i(vavdd) i(vdvdd)
 let tstop = te0 + 106n
-tran 0.2n $&tstop $&tsave 0.2n uic
+tran 0.2n $&tstop $&tsave 0.2n
 meas tran iavdd avg i(vavdd) from=$&t1 to=$&t2
 meas tran idvdd avg i(vdvdd) from=$&t1 to=$&t2
 let iavdd_ma = -iavdd*1e3

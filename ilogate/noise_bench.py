@@ -4,8 +4,8 @@ Run by signoff as a command bench, once a corner, from the project's root:
 
     python3 -m ilogate.noise_bench benches/noise.sp
 
-It settles and runs the deck in $SIGNOFF_DIR with the corner's model header ($SIGNOFF_HEADER) and
-the cells' netlist ($SIGNOFF_NETLIST) (ilogate.acbench), and hands the input-referred spectrum that
+It runs the deck in $SIGNOFF_DIR with the corner's model header ($SIGNOFF_HEADER) and
+the cells' netlist ($SIGNOFF_NETLIST) (ilogate.spicerun), and hands the input-referred spectrum that
 the deck writes (noise_spectrum.txt) to the estimator with the conversion gain and C_f that the
 deck prints. The deck's own figures (operating-point checks, the termination check) are passed
 on. Any ngspice error, a missing figure or a bad spectrum ends it with a non-zero exit.
@@ -16,19 +16,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ilogate import acbench, noise
+from ilogate import spicerun, noise
 
 
 
 def run(body_path, folder, header, netlist):
-    """Settle and analyse the noise deck (ilogate.acbench); its figures, checked."""
-    log = acbench.run(body_path, folder, header, netlist, "noise")
-    values = acbench.figures(log)
+    """Settle and analyse the noise deck (ilogate.spicerun); its figures, checked."""
+    log = spicerun.run(body_path, folder, header, netlist, "noise")
+    values = spicerun.figures(log)
     for needed in ("gain_v_per_c", "cf_farad", "op_ok", "rt_ohm", "rt_noise_v"):
         if needed not in values:
-            raise acbench.BenchError(f"the noise deck printed no {needed}; see {Path(folder) / 'noise_run.log'}")
+            raise spicerun.BenchError(f"the noise deck printed no {needed}; see {Path(folder) / 'noise_run.log'}")
     if values["op_ok"] != 1:
-        raise acbench.BenchError("the operating point check failed: an input pair is more than 20% off its design current")
+        raise spicerun.BenchError("the operating point check failed: an input pair is more than 20% off its design current")
     return values
 
 
@@ -38,19 +38,19 @@ def main(argv=None):
         print("usage: python3 -m ilogate.noise_bench BODY.sp", file=sys.stderr)
         return 2
     try:
-        folder, header, netlist = acbench.environment()
+        folder, header, netlist = spicerun.environment()
         celsius = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"noise bench: {missing} is not set (it runs under signoff)", file=sys.stderr)
         return 2
-    except acbench.BenchError as error:
+    except spicerun.BenchError as error:
         print(f"noise bench: {error}", file=sys.stderr)
         return 2
     try:
         values = run(argv[0], folder, header, netlist)
         points = noise.read_spectrum(folder / "noise_spectrum.txt")
         result = noise.estimate(points, 25e-9, 1e3, None, values["cf_farad"], values["gain_v_per_c"], celsius)
-    except (acbench.BenchError, noise.SpectrumError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (spicerun.BenchError, noise.SpectrumError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     ratio = values["rt_noise_v"] ** 2 / (4 * noise.BOLTZMANN * (celsius + 273.15) * values["rt_ohm"])
