@@ -22,7 +22,8 @@
 * its resistance; its .noise density at 10 MHz (rt_noise_v) against the hand value sqrt(4kTR): the
 * command prints rppd_noise_ratio = rt_noise_v^2 / 4kTR, 1 if the kit's rppd makes its thermal noise
 * in .noise.
-* SPARSE 1.3 for this deck: the configuration's KLU breaks .noise (a later .options line wins).
+* SPARSE 1.3 for this deck whatever the configuration selects: KLU breaks .noise (a later .options
+* line wins).
 .options sparse
 .include input_network.inc
 .param vthr=0.1 vthr2=0.1

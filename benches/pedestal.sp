@@ -6,8 +6,9 @@
 * core's own level-up drivers. The run starts from the DC point with both integrators in reset;
 * te0 opens A's first window. No pulse. The held values of windows 2 (A) and 3 (B), just before
 * their strobes, are the two paths' pedestals in the second cycle after reset; ped_diff_mv = A - B,
-* before any trim. The whole channel (ilogate with its sequencer) gave the same figure at tt with
-* the same seeds (doc/failures.md F14).
+* before any trim. benches/pedestal_channel.sp is the same bench on the whole channel (ilogate with
+* its sequencer), run outside CI (`make pedestal-channel`) to compare the two figures at tt with the
+* same seeds; doc/failures.md F14 records the comparison.
 .include input_network.inc
 .param tslot=6.25n te0=20n tr=100p
 .csparam vhalf={vdd/2}

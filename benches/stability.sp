@@ -19,7 +19,9 @@
 * above 1 Hz) gives the reset state's DC point. Reset state: S_rst closed, S_int open. The vrefin
 * loop is broken at rwv (the flipped follower's gate wire) with the same probe, at rest and while
 * the bench draws 3 mA from vrefin (the peak that a 10 pC, 4 ns pulse returns through R_T).
-* Phase margin = 180 deg + phase of the loop gain where it crosses 0 dB.
+* Phase margin = 180 deg + phase of the loop gain where it crosses 0 dB; a loop whose gain stays under
+* 0 dB over the whole sweep (the reset loop at the fast, cold corners comes near it) has no crossing
+* and cannot oscillate: its margin is taken as 180 deg and printed as such.
 .include input_network.inc
 .param vthr=0.1 vthr2=0.1
 .csparam dv={dvdd}
@@ -176,10 +178,19 @@ while st le 2
       let tdb = db(tl)
       let tph = 180/pi*cph(tl)
       let t0db = tdb[0]
-      meas ac fu when tdb=0 fall=1
-      meas ac phu find tph at=fu
-      let pm = 180 + phu
-      echo "loop state $&st path $&path mode $&mode: dc gain $&t0db dB, unity $&fu Hz, phase margin $&pm deg"
+      let tmax = vecmax(tdb)
+      if tmax lt 0
+        * no 0 dB crossing: |T| < 1 over the whole sweep, so the loop cannot oscillate (Nyquist,
+        * small-gain); the phase margin is taken as 180 deg and the line says so
+        let fu = 0
+        let pm = 180
+        echo "loop state $&st path $&path mode $&mode: dc gain $&t0db dB, no 0 dB crossing (largest loop gain $&tmax dB): phase margin taken as 180 deg"
+      else
+        meas ac fu when tdb=0 fall=1
+        meas ac phu find tph at=fu
+        let pm = 180 + phu
+        echo "loop state $&st path $&path mode $&mode: dc gain $&t0db dB, unity $&fu Hz, phase margin $&pm deg"
+      end
       set pmv = "$&pm"
       set fuv = "$&fu"
       setplot const

@@ -138,3 +138,124 @@ Second reading of the plan
      - startup bench, early_strobes (own row startup_early_strobes): 0 at tt, schematic,
        2026-12-23; the logic bench's negative-threshold case is not built yet (signoff/pending,
        seqbench).
+
+Review of the first cut (C1 to C8)
+----------------------------------
+
+The first cut was reviewed with its runs (the failing case of each finding is the review's). The
+figures in the last column are schematic figures of the runs named, 2026-12-23, unless marked
+extracted (the preamp and the integrator are drawn; the README's results table names the view of
+each row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Both npn pairs ran with the base-collector junction forward-biased (FDA +0.38 to +0.52 V,
+       preamp +0.28 to +0.37 V); no DC point at ss_cold and no small-signal rows there.
+     - blocks pm_* at ss_cold; CI time
+     - Preamp cascode gate at vrefin + V_GS - 50 mV; FDA cascode gates at avdd; comparator
+       collectors on fixed levels; selft=0 on the small npns (doc/failures.md F11, F13). `op` from
+       scratch at every corner; every bench but startup starts from it.
+     - own row vbc_op (stability bench, every corner): 0.16 to 0.22 V, met; every pm_* row has a
+       value at ss_cold (pm_reset 109.2 deg there). own row vbc_pulses (linearity bench): the
+       comparator's pairs reach 0.36 to 0.56 V, open (F22); every other npn at most 0.16 V.
+   * - C2
+     - The comparator decided 10 pC windows (0.817 V) against 0.8 V as 0 at ss_hot; its resistive
+       subtraction drew signal current from the threshold source.
+     - blocks function
+     - Two identical degenerated npn pairs (signal, threshold) summed crosswise; stated threshold
+       CM 1.70 to 1.85 V; the channel bench judges decisions against the held value it measured
+       and lists those within 5 mV (doc/failures.md F18, F19, F20).
+     - comparator bench (benches/comparator.sp), own rows trip_error (0.5 mV at tt and ff_cold,
+       3.6 at ss_hot; at ss_cold one case decides a 0 0.5 mV above a 1 and reads 99, open),
+       threshold_current (at most 0.93 uA), decision_delay (at most 1.82 ns),
+       decision_hold (0), every corner; channel bench near_threshold. Crossing ff_cold_wcs: open
+       (doc/crossings.md).
+   * - C3
+     - Gain 80.8 uV/fC at ss_hot (77 to 79 on sub-pC windows), 113.8 at ff_cold.
+     - blocks function at ss_hot; conversion_gain extracted
+     - Term-by-term breakdown (doc/gain.md); Kelvin sense takes S_int's R_on out, constant-g_m FDA
+       keeps eps flat; the preamp's A_i spread (-4.2 / +4.0%) is the price of the vcm window (F12).
+     - conversion_gain at every corner: 84.65 (ss_hot) to 114.20 uV/fC (ff_cold), inside 82.4 to
+       116.4; sub-pC tail windows at ss_hot still 21% under nominal (F21, open).
+   * - C4
+     - Reset-state phase margin 45.4 deg at ff_cold; no value at ss_cold.
+     - blocks pm_reset
+     - S_x across the first stage's outputs in reset (reset loop gain about 8 dB), C_c kept for the
+       integrating f_u (F16).
+     - pm_reset at every corner: 101.2 (ss_hot) to 142.9 deg (ff_cold), met.
+   * - C5
+     - After 30 pC, A's next window held 0.35 V for 0.04 V of charge; V_CE 1.57 V at ff_cold.
+     - a 3x over-range pulse costs the next crossing
+     - S_rst, S_eq and S_x in reset: no slewing (F4, F16).
+     - own rows overrange_recovery (0 windows at tt, ss_cold, ff_cold; 1 at ss_hot, a 0.48 pC
+       tail window 21% under nominal, F21) and vce_channel (1.30 to 1.39 V, met), channel bench.
+   * - C6
+     - Pedestal A - B 11.4 mV sigma over 30 samples; FDA loads as large as the npn pair.
+     - pedestal_mismatch may fail extracted
+     - 32 + 32 npn pair in the FDA, loads sized with it (integrator rework).
+     - pedestal_mismatch, 30 fixed-seed samples, tt: 7.58 mV sigma (schematic), met.
+   * - C7
+     - CI 37 min 47 s; a minute of each transient was settling from 0 V.
+     - CI over its aim
+     - DC point (C1); reltol 1e-3; only startup starts from 0 V; pedestal bench on ilogate_core
+       (F14).
+     - README, bench CPU table and CI time.
+   * - C8
+     - The window edge lags the clk edge by 0.5 ns (tt) to 2.05 ns (ss_hot).
+     - degrades the function for users
+     - A datasheet figure, equal for int_a and int_b; sizing of the level-up tried, no gain on both
+       edges.
+     - channel bench window_delay_ns (A then B): 1.25 ns (tt), 2.14 to 2.16 (ss_hot), 2.00 to 2.02
+       (ss_cold), 0.85 (ff_cold), A and B within 22 ps; the datasheet is pending.
+
+Review of the revised plan (V1 to V5)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Under the 4 ns 10 pC pulse the preamp pair reaches V_BC 0.4 to 0.6 V; a rule judged only at
+       operating points never sees it.
+     - degrades margin
+     - V_BC at most 0.3 V through the 5/10 ns pulses up to 10 pC.
+     - own row vbc_pulses (linearity bench): preamp pair at most 0.10 V, FDA pairs at most 0.10 V,
+       vrefin follower at most 0.16 V; the comparator's pairs 0.36 to 0.56 V, open (F22).
+   * - V2
+     - No single high-impedance pair covers a 1.1 V threshold at a CM of 1.5 V over the range.
+     - blocks the trip-point row at ss_cold
+     - Stated threshold CM 1.70 to 1.85 V; two identical degenerated npn pairs.
+     - trip_error at both CM ends, every corner: at most 3.6 mV (ss_hot) where every case has one
+       trip point; at ss_cold one case reads 99 (signoff/pending).
+   * - V3
+     - Buying reset margin with C_c would cut the integrating f_u and the gain at ss_hot.
+     - blocks conversion_gain at ss_hot
+     - The reset state is compensated alone (S_x); d(gain)/gain = eps d(f_u)/f_u (doc/gain.md).
+     - pm_reset and conversion_gain at every corner, met.
+   * - V4
+     - The 16-instance FDA pair alone gave 7.1 mV sigma between paths.
+     - degrades margin
+     - 32 instances a side.
+     - pedestal_mismatch: 7.58 mV sigma over 30 samples at tt.
+   * - V5
+     - Settling took about a minute of each run; the pedestal row's 30 runs carried the
+       sequencer's 350 transistors.
+     - degrades the 30-minute aim
+     - DC start; the pedestal bench drives ilogate_core from 1.2 V sources through the level-ups;
+       its figure compared with the whole channel's (benches/pedestal_channel.sp, `make
+       pedestal-channel`, doc/failures.md F14).
+     - CI time and the per-bench CPU table in the README.

@@ -23,6 +23,10 @@ named.
   converges in one step. Still open: a DC point from scratch, which later work on the FDA's start-up
   network should give.
 
+- Update (2026-12-23, second cut): `op` of ilogate_core and of ilogate from scratch converges at
+  the four locked corners once every npn of the signal path is forward-active (F11) and the kit's
+  thermal node is left out of the small npns (F13); every bench but startup now starts from it.
+
 ## F2. Lossless transmission line stalls the transient
 
 - Symptom: with the first-cut input network (ngspice T elements for the 2 ns, 50 ohm cables), the
@@ -57,6 +61,11 @@ named.
   rework: an equalising switch across the outputs during reset, an output clamp near the linear
   range, or a degenerated first stage.
 
+- Update (second cut): fixed in the reworked integrator (F16): rst closes S_rst across each C_f,
+  S_eq across the outputs and S_x across the first stage's outputs x_p/x_n, so C_f and C_c lose
+  their differential charge through switches and nothing slews; overrange_recovery and
+  vce_channel are judged at every corner (README results table).
+
 ## F5. FDA input pair in soft saturation
 
 - Symptom: at tt the FDA's npn collectors sit at 1.70 V under bases at 2.08 V (base-collector
@@ -65,6 +74,9 @@ named.
   npn; the cascode's body effect (source at 1.7 V) takes 1.2 V of V_GS.
 - Status: not fixed in this first cut; the pair works (the gain is 98 uV/fC), but its base current
   and speed suffer. Listed for the integrator's rework.
+
+- Update (second cut): fixed with the levels (F11): the FDA's nmos cascode gates sit at avdd, so
+  each npn collector is avdd - V_GS above its base (V_BC at most 0, -0.14 to -0.13 V at ff_cold).
 
 ## F6. Reset-state phase margin under 60 degrees
 
@@ -77,6 +89,10 @@ named.
   the loop crosses again at 1.6 GHz), R_z 0.4 kohm (33.9 deg), C_c 2.7 pF with R_z 0.5 kohm
   (70.7 deg but the integrating f_u falls to 0.34 GHz, against 0.4 GHz needed for the gain).
 
+- Update (second cut): the reset state has its own compensation (F16): S_x across x_p/x_n leaves
+  the reset loop about 8 dB of gain, so it crosses far below the FDA's output pole; C_c is 2.5 pF
+  for the integrating f_u (review V3). pm_reset is judged at every corner.
+
 ## F7. The comparator loads the threshold pins with the signal
 
 - Symptom: channel bench at tt, 2026-12-23: th_p - th_n at the pins reads 0.079 V while the bench
@@ -86,6 +102,9 @@ named.
 - Status: the benches judge each decision against the threshold that the source sets (the user's
   threshold), so a shifted decision counts as an error; none did at tt. Open for the comparator's
   rework: buffer the threshold or take it through a high-impedance input.
+
+- Update (second cut): rebuilt with two identical degenerated npn pairs, one on the signal and
+  one on the threshold (F18); the threshold pins carry only base current.
 
 ## F8. Whole-channel runs over the 3 minutes of review R8
 
@@ -126,3 +145,218 @@ named.
   its charge (second review case 3, seen on the bench itself).
 - Fix: the pulse reaches the pins 3 ns after the clk edge (benches/residue.sp). Residue at ss_hot
   0.019 mV, 10.0 pC in the tested window (signoff sim residue --corner ss_hot, 2026-12-23).
+
+## F11. Forward-biased base-collector junctions in the first cut (review C1)
+
+- Symptom: ilogate_core settled 2 us: FDA V_BC +0.38 V (tt) to +0.52 V (ss_cold), preamp +0.28 to
+  +0.37 V; no DC point at ss_cold and no small-signal rows there (F1, F9).
+- Cause: the FDA's cascode gate followed the pair's emitter, so V_CE stayed near 0.45 V while V_BE
+  rose cold; the plan put the preamp collectors under its bases.
+- Fix: the preamp's cascode gate is vrefin + V_GS(replica) - 50 mV (collectors 45 to 90 mV under
+  the bases); the FDA's nmos cascode gates are at avdd (collector = avdd - V_GS, above vcm); the
+  comparator's collectors sit on fixed levels above each pair's tail (F18). Own rows vbc_op
+  (stability bench's operating points) and vbc_pulses (linearity bench's pulses) at every corner;
+  then `op` from scratch converges at every corner (stability bench, signoff sim, 2026-12-23).
+
+## F12. A PTAT preamp current moved vcm out of the integrators' headroom
+
+- Symptom: with the preamp current PTAT/R (g_m R_E fixed, current gain flat within 0.74%), vcm ran
+  from 1.51 V (ss_hot) to 2.61 V (ff_cold): at ff_cold the FDA pair's V_BC reached +0.09 V at DC and
+  0.44 V in transients, at ss_hot an npn V_CE 1.6 V. Dev runs of the core, 2026-12-23.
+- Cause: the drop I_C R_L is then V_T ln 8 x R_L/R_P, proportional to T (-18% to +23% over
+  -20 to 85 C), while the integrators' folded cascode needs avdd - vcm within 1.10 to 1.32 V.
+- Fix: ibp is the sum of a PTAT/R part (47%) and a V_BE/R part (53%), both scaling as 1/R_rppd
+  (cells/ilogate_bias.spice): avdd - vcm is 1.13 V (ss_cold) to 1.29 V (ss_hot). The price is the
+  preamp's current gain: 0.903 (ss_hot), 0.942 (tt), 0.980 (ff_cold), which doc/gain.md carries.
+
+## F13. The kit's npn thermal node gives NaN at the first Newton steps
+
+- Symptom: pedestal bench, one of 30 mismatch samples; the whole-channel pedestal bench
+  (benches/pedestal_channel.sp), sample 27 of 30: 'temperature limiting function received NaN' and
+  no operating point; stability bench at ff_cold (signoff sim, 2026-12-23): the operating
+  point with vrefin sourcing 1 mA failed through gmin, source and transient stepping.
+- Cause: the HBT model's self-heating node (rth about 11 kK/W) is driven to NaN by the large first
+  Newton steps of a DC solution, as in F9.
+- Fix: selft=0 on every npn of the channel: the Nx=1 devices run at most 30 uA (under 0.35 K of
+  self-heating), the preamp pair's Nx=2 devices at most 0.1 mW and the vrefin follower's about
+  0.2 mW (about 1 K). The same ff_cold operating points then converge in one gmin pass (dev run of
+  the stability bench's deck), and the whole channel's operating point of mismatch sample 27,
+  which failed through every stepping with the preamp's thermal nodes in, converges in under a
+  minute (dev runs, 2026-12-23).
+
+## F14. Whole-channel benches still over the CPU aim
+
+- Symptom: channel bench about 15 minutes at tt with reltol 1e-4 (dev run, 2026-12-23), CI well
+  over 30 minutes with the corners added.
+- Cause: tolerance: at reltol 1e-4 ngspice took 2.3 times the steps of reltol 1e-3, with a gain
+  difference of at most 0.01% between the two (dev profile of the gain bench at tt).
+- Fix: `reltol=1e-3 method=gear` in signoff/ilogate.toml (spice options); selft=0 (F13) gave
+  about 13% more. Every bench but startup starts from the DC point (no settling), and the pedestal
+  bench drives ilogate_core from 1.2 V phase sources (review V5). CPU times: README bench table.
+
+## F15. Integrator rework: gain spread from S_int and the operating point over temperature
+
+- Symptom (integrator alone in a harness with ideal preamp sources, 2026-12-23): the gain moved
+  with S_int's R_on (which changes about 3 times over corners, inside R_in), and the FDA's
+  integrating f_u and phase margin moved with T and the rppd corner.
+- Cause: R_on in series with R_in; tail and loads from a fixed current, so g_m1 followed T.
+- Fix: Kelvin sense (the FDA's bases see the R_in end through S_a while integrating, so R_on
+  carries no signal current in the sensed loop) and an internal Delta-V_BE/R cell for every FDA
+  current (g_m R_rppd fixed): the integrator's gain, normalised to its C_f, spreads +-0.8% over
+  the four corners in the harness.
+
+## F16. Integrator rework: reset, over-range and the common mode after it
+
+- Symptom (harness, 2026-12-23): with S_rst alone, a reset after 30 pC slewed the outputs for most
+  of the 12.5 ns (F4); the hold state took a CM kick from S_int's charge; with R_z = 1 kohm the
+  loop crossed 0 dB a second time; after an over-range window the CM loop's fold devices went to
+  triode and the CM took longer than a reset to return; with a 20 um reset switch the reset
+  residue at ss_hot exceeded 1 mV.
+- Fix: S_eq across the outputs and S_x across x_p/x_n on rst (charge removed through switches,
+  reset loop gain about 8 dB); a dummy half-switch on each side of S_int; R_z = 0.3 kohm; fold
+  current headroom for the CMFB; 40 um reset switches. Harness: PM at least 66 deg integrating,
+  100 deg in reset, 69 deg CM; residues under 1 mV, also after 30 pC.
+
+## F17. Preamp and bias rework
+
+- Symptom (bias and preamp alone, 2026-12-23): with a constant preamp current the current gain
+  moved -7% / +5% over corners; the PTAT cell took microseconds to start; the vrefin follower's
+  npn reached V_CE 1.82 V during the supply ramp; vrefin's output impedance was 15 ohm at 50 MHz;
+  the input pair saturated at start-up.
+- Fix: a Delta-V_BE/R cell with R_P made of the preamp's R_E unit (then F12); start-up trickles
+  and 0.3 pF kick capacitors; a gate clamp on the follower's cascode (V_CE at most about 1.1 V in
+  every state); R_Y and the 400 pF decoupling with a 6 ohm series resistor (at most 10 ohm to
+  50 MHz, PM at least 68 deg); the cascode gate from a replica (F11).
+
+## F18. A comparator whose collectors followed its bases
+
+- Symptom: comparator bench, ss_hot, 2026-12-23: trip error 8.8 mV for a 1.1 V threshold at the
+  low threshold CM, up to 6 uA into the threshold pins after each mux step, and V_CE 1.63 V in the
+  signal pair during the startup bench's power-up at tt.
+- Cause: the pmos cascodes of the folds took their gates from emitter-resistor taps, so a 1.1 V
+  mux step moved each signal collector by about 0.3 V, swung the first-stage output by 0.4 V,
+  drove the threshold side's cascodes into triode and saturated stage 2.
+- Fix: cascode gates on fixed levels above each pair's own tail, anti-parallel Schottky clamps on
+  the first-stage output, narrow loads, stage 2 at twice the current, 1 pF on the fold-cascode gate
+  line (cells/ilogate_comparator.spice). Comparator bench: trip error 0.5 mV (tt), 1.6 (ss_cold),
+  2.4 (ss_hot), 0.5 (ff_cold); threshold pin current at most 0.93 uA.
+
+## F19. The comparator bench's first strobe followed no mux step
+
+- Symptom: comparator bench at ss_hot (signoff sim, 2026-12-23): trip_err_mv 99, the first case
+  (threshold -0.2 V at CM 1.7 V) having a 0 decided 1.2 mV above a 1.
+- Cause: sel started low, so the run's first strobe read B without the A-to-B mux step that
+  precedes every strobe in the channel; the other strobes of that case followed a 1.1 V step and
+  saw its settling tail (about 0.5 mV at the input at ss_hot), the first did not.
+- Fix (bench): sel starts high and falls at the first slot, so every strobe follows a mux step;
+  trip error 2.4 mV at ss_hot.
+
+## F20. The comparator decided wrong for 0.2 us after power-up
+
+- Symptom: startup bench at tt (signoff sim, 2026-12-23): 3 windows wrong (held values of 5 to
+  42 mV decided 1 against a 0.1 V threshold) in the first 200 ns after the clock starts; a dev run
+  of the comparator bench with the supplies ramping over 1 us: trip point 21 mV low for 0.5 us
+  after the ramp.
+- Cause: the fold-gate line vbp (about 14 pF of pmos gates) is pulled down at power-up by its beta
+  helper and comes back up only through the helper's bleed, about 0.8 uA: vbp crept up 32 mV over
+  0.8 us, the fold currents and the first stage's output level with it.
+- Fix: the bleed is 4 uA (xmphl 10u/7u): trip point within 0.1 mV of the threshold from the first
+  case after the ramp (same dev run), startup 0 windows wrong at all four corners (signoff sim
+  startup, 2026-12-23). Since then the comparator bench at ss_cold has one case (1.1 V at the
+  1.85 V CM) that decides a 0 0.5 mV above a 1 (figure 99; before, 1.59 mV): open on
+  signoff/pending. Tried and rejected: a bigger bleed on the tail gate line gl as well
+  (trip errors of 5 to 117 mV in the comparator bench: the gl helper loop needs its small bleed).
+
+## F21. Sub-pC tail windows read 21% under the nominal gain at ss_hot
+
+- Symptom: channel bench at ss_hot (signoff sim, 2026-12-23): window 17 (0.51 pC, the tail of
+  window 15's pulse) holds 40.0 mV, 78.7 uV/fC against 84 to 88 on the other windows and 100
+  nominal: 0.6 mV past the 20% allowance, one error (row function); window 20 (0.48 pC, the tail of
+  the 30 pC pulse) the same, 78.9 uV/fC (row overrange_recovery: it is the same effect, not a
+  recovery failure). tt, ss_cold and ff_cold have no error.
+- Cause: the gain at ss_hot is 15.4% under nominal (C_f +10% and the preamp's current gain -4%:
+  doc/gain.md), and windows whose pin current is only the decaying tail of an earlier pulse read a
+  further 5 to 7% low. The likely reason (an analysis, not yet checked by a run): the integrator's
+  effective window (the pmos S_int conducts only once its
+  gate is about |V_T| under vcm) is shorter than the pin window that the bench measures between
+  the control line's avdd/2 crossings, and a tail window's current is highest at its start.
+- Status: open (first attempt). Both rows stand on signoff/pending with these figures. To try:
+  sharper S_int control edges or a switch whose threshold sits at mid-swing, and a flatter A_i.
+
+## F22. The comparator's pairs leave forward-active range outside the decision
+
+- Symptom: linearity bench (signoff sim, 2026-12-23): vbc_max_v 0.449 V (tt), 0.357 (ss_hot), 0.433
+  (ss_cold), 0.565 (ff_cold), all in the comparator: its signal pair's n side and stage 2's b side;
+  every other npn of the signal path stays at or under 0.16 V. The largest value (ff_cold) comes
+  right after the mux switches from a path holding 1.27 V to one in reset (V_d about 0), with
+  m_p at 2.70 V. Startup bench at ss_cold: V_CE 1.58 V (signal pair, n side) during power-up
+  (1.45 V or less at the other corners). At the crossing ff_cold_wcs the trip point is 8.1 mV off at
+  the low threshold CM and a threshold pin carries 1.87 uA (doc/crossings.md).
+- Cause: each pair's collectors sit on fixed levels above its own tail (F18), while its emitters
+  swing over I_T R_E / 2 = 1.2 V so that the pair stays linear past a 1.1 V threshold; V_CE then
+  spans 1.2 V across full steering, more than the 1.0 V between V_BE - 0.3 V and 1.5 V, and at
+  fast, cold corners the n side's balanced V_BC is already near 0.3 V.
+- Status: open (first attempt on these rows). The rows vbc_pulses and vce_startup stand on
+  signoff/pending with these figures. To try: levels that follow the pair's emitter common mode
+  through a slow (filtered) path, so the kickback of F18 stays out while the DC range narrows; or
+  less degeneration with a threshold path that needs less range.
+
+## F23. Integrator layout: first DRC run and unequal wiring
+
+- Symptom: the first full DRC run of layout/ilogate_integrator.py (kit KLayout deck, 2026-12-23):
+  155 errors in six rules (NW.e1 24, pSD.b 88, NBL.b/NBL.c 9, Act.b 30, M3.b 4); earlier, on a scratch
+  cell, via pads under the minimum area (M2.d, M4.d), a Via1 stacked on the kit npn's own, and a
+  dummy's strap 0.18 um from the emitter metal (M1.b). With fixed track order, vs_n carried 171 fF
+  against 132 fF on vs_p and coln 152 against 104 fF on colp (extraction).
+- Cause: well margin around the ntaps, npn pitch 7.0 um, tap groups of different nets too close
+  on nBuLay, tap columns near the npn ring, a vss track by vs_n; the kit's npn cell already holds
+  the emitter's Via1; fixed inner/outer track order along the 4-row pair array.
+- Fix: well margin 0.8 um, npn pitch 7.2 um, 4.0 um between tap groups, taps moved out, the vss
+  track moved; 0.39 um via pads; emitter reached by Via2 from its Metal2; the strap beside the bar
+  ends; track order alternating by row (vs_p/vs_n 153/151 fF, colp/coln 119/137 fF). Second run:
+  0 DRC errors, LVS match. The extracted block's pedestal is -1.1 to -1.5 mV (schematic about 0):
+  both integrators are the same cell, so the row pedestal_mismatch sees only their difference.
+
+## F24. Preamp layout: thick-oxide spacing and wire resistance in series with R_T
+
+- Symptom: first DRC run of layout/ilogate_preamp.py: 5 TGO.b errors; a trial extraction with
+  parasitics "rc" read the block's current gain 1.10 to 1.21 (against about 0.95).
+- Cause: the kit's hv nmos cell draws ThickGateOx 0.52 um past its Activ (the ties were placed for
+  0.27 um); vrefin left each R_T through a small corner via stack, 11.4 ohm in series with 50 ohm,
+  which the default "c" extraction does not show.
+- Fix: ties 0.9 um from the device Activ; both R_T heads widened with full via arrays and one
+  Metal4 plate for vrefin: with "rc" the gain reads 0.926 to 1.003 (+1.1% over "c"). Runs:
+  `signoff run signoff/ilogate_preamp.toml`, 2026-12-23: 0 DRC errors, LVS match, the row met at
+  every corner on the extracted view.
+- Left open: Magic writes the npns without selft=0, so the extracted preamp simulates with the
+  kit's self-heating node (F13); the block row reads 0.1 to 0.3% lower extracted than schematic.
+
+## F25. The extracted blocks made every bench three to six times slower
+
+- Symptom: the first `make signoff` with the preamp and the integrator extracted (2026-12-23):
+  gain at tt 9 min (1.3 min on the schematic), linearity 27 min (4 min), residue 13 min (2 min), a
+  pedestal sample 3 to 4 min (about 1); the run was stopped.
+- Cause: the extracted netlists add about 1,300 capacitors, many between nets, and SPARSE 1.3
+  spent most of each iteration reordering and factoring (ngspice rusage of the gain deck's first
+  60 ns: 70 s for the operating point, 23 s of it reordering; 172 s for 588 time points). The
+  kit's self-heating nodes, which the extraction puts back on every npn (F24), cost only 12% of
+  it (same deck with selft=0 added).
+- Fix: `klu` in the configuration's spice options: the same deck took 18 s for the operating
+  point and 62 s for the 60 ns; the schematic gain bench 30% less time with gain figures equal to
+  1e-6 (dev runs, 2026-12-23). The noise bench selects SPARSE itself (KLU breaks .noise).
+
+## F26. The extracted blocks lost selft=0, and with it the DC point
+
+- Symptom: `make signoff` with the drawn blocks extracted (2026-12-23): the stability bench's
+  operating point failed at ss_cold (integrators in reset), at ss_hot (integrating) and at ff_cold
+  (vrefin sourcing 1 mA), each through gmin, source and transient stepping, with the kit's
+  'temperature limiting function received NaN'; the schematic runs of the same corners converge.
+- Cause: Magic writes each npn with its size only, so the extracted netlists simulate every npn of
+  the preamp and the integrators with the kit's self-heating node (F13, F24).
+- Fix: `make pex` writes build/pex/CELL.spice, signoff's extraction with selft=0 added to every
+  npn line (the schematics' setting), and signoff/ilogate.toml points the drawn cells' `extracted`
+  key at it; signoff checks it against the schematic as it does its own. With that, KLU (F25) still
+  stopped the ss_cold operating point on singular-matrix steps (xc.xintb.xfda_da, the comparator's
+  latch), and SPARSE 1.3 had not finished it after 400 s; `rshunt=1e12` in the spice options
+  (1 pA a volt from every node to ground) lets KLU converge in 2,162 iterations (dev runs of the
+  stability deck's first operating point, 2026-12-23).

@@ -1,0 +1,48 @@
+# Conversion gain, term by term (review C3)
+
+The channel's gain is
+
+    V_d / Q = A_i x R_L / (R_L + R_in) x (1 / C_f) x (1 - eps) x k
+
+with A_i the preamplifier's current gain (pin current to differential collector current,
+R_T / (R_E + r_e + 1/g_m) for the pair), R_L / (R_L + R_in) the current division between the
+preamplifier's loads and the integrator's input resistors, C_f the feedback capacitor, eps the
+loss from the FDA's finite f_u, eps = 1 / (omega_u (R_L + R_in) C_f), and k the rest (the pin
+current that the input network and base currents take, switch charge, window edges). The table
+gives each term at each corner as a ratio to its value at tt.
+
+| Term | How it is set | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| C_f (cap_cmim, +-10%) | kit corner, irreducible | 0.909 | 1 | 0.909 | 1.111 |
+| A_i (preamp) | 0.903 / 0.942 / 0.964 / 0.980 | 0.958 | 1 | 1.023 | 1.040 |
+| R_L / (R_L + R_in) | 1/3, same rppd unit (2.4 kohm) in both | 1 | 1 | 1 | 1 |
+| S_int's R_on in R_in | outside the sensed loop (Kelvin sense, S_a) | 1 | 1 | 1 | 1 |
+| Integrator with C_f taken out: eps and switches | constant-g_m FDA, eps 6 to 8% at every corner | 0.998 | 1 | 1.000 | 1.001 |
+| Rest (by difference) | input network, edges | 0.995 | 1 | 1.004 | 1.004 |
+| Channel gain (gain bench), uV/fC | A, B | 84.65, 84.68 | 97.82, 98.31 | 91.38, 91.42 | 113.63, 114.20 |
+| Ratio to tt (path A) | | 0.865 | 1 | 0.934 | 1.162 |
+
+Runs behind the figures (2026-12-23, schematic, ngspice-45):
+
+- Channel gain: `signoff sim signoff/ilogate.toml gain --corner C` at each corner (gain bench: a 5 pC
+  window on each path, charge measured at the pins between the S_int edges).
+- A_i: a dev deck of ilogate_bias and ilogate_preamp alone (op, then an AC current into in_p with
+  pre_p and pre_n held at vcm by ideal sources; A_i = |i(pre_p) - i(pre_n)| / i(in_p) at 1 MHz).
+  The term moves because the preamp's current is PTAT/R plus V_BE/R (doc/failures.md F12):
+  g_m R_E is then not constant; the price of keeping avdd - vcm inside the integrators' headroom.
+- Integrator with C_f taken out: the integrator block bench (benches/integrator_block.sp, the block
+  from ideal sources, `signoff run signoff/ilogate_integrator.toml`), its charge gain times the
+  corner's C_f (3.0 pF, +10% at wcs, -10% at bcs): 332.09, 301.33, 301.96 and 369.25 uV/fC at tt,
+  ss_hot, ss_cold and ff_cold on the schematic; the extracted view reads 0.2 to 0.4% lower at
+  every corner (331.08 at tt, 300.51 at ss_hot).
+- Rest: the channel ratio divided by the other terms.
+
+Sensitivity to f_u: d(gain)/gain = eps x d(f_u)/f_u, so with eps near 7% a 10% lower integrating
+f_u costs 0.7% of gain. The reset state is compensated alone (S_x across the first stage's
+outputs in reset, doc/failures.md F16), so C_c and the integrating f_u are those of the gain.
+
+Margins: every term but C_f's spreads within -4.2% / +4.0% (A_i) and -0.7% / +0.5% (the rest). The gain
+keeps 3% inside both limits (82.4 to 116.4 uV/fC) on the schematic: 84.65 at ss_hot (lowest),
+114.20 at ff_cold (highest). The sub-pC windows of the channel bench read up to 7% under their
+corner's 5 pC gain at ss_hot (78.7 uV/fC on a 0.51 pC window that holds only the tail of an
+earlier pulse): doc/failures.md F21.
