@@ -256,6 +256,6 @@ Review of the revised plan (V1 to V5)
        sequencer's 350 transistors.
      - degrades the 30-minute aim
      - DC start; the pedestal bench drives ilogate_core from 1.2 V sources through the level-ups;
-       its figure compared with the whole channel's (benches/pedestal_channel.sp, `make
-       pedestal-channel`, doc/failures.md F14).
+       its figure to be compared with the whole channel's (benches/pedestal_channel.sp, `make
+       pedestal-channel`): not recorded yet (doc/failures.md F14, signoff/pending).
      - CI time and the per-bench CPU table in the README.

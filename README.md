@@ -40,46 +40,58 @@ A's first window has closed.
 
 ## Results
 
-Schematic, from `signoff run signoff/ilogate.toml` in .ci/run on a clean clone of this repository,
-2026-12-23 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and ff_cold of
-the locked limits). The run ended SIGNOFF OPEN: every failure stands on signoff/pending, and the
-planted fault was caught (8 windows wrong at tt). Nothing is drawn yet, so no figure is extracted;
-every row that the specification judges on an extracted layout stays open on that account too.
-Two-path rows give A then B.
+From `signoff run` on every configuration in signoff/ in .ci/run on a clean clone of this
+repository, 2026-12-23 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
+ff_cold of the locked limits), CI_VERDICT. The channel's rows
+simulate the schematics of every block (the drawn preamp's and integrator's extracted netlists wait
+on CPU time: doc/failures.md F25, signoff/pending extracted_views); the two drawn blocks' own rows
+run on their extracted netlists. Two-path rows give A then B.
 
 | Row | Limit | Typical (tt) | Worst over corners | View | Status |
 |---|---|---|---|---|---|
 | function_tt (channel errors) | 0 windows | 0 of 18 | tt only | schematic | met |
-| function | 0 windows | 0 | 4 (ss_hot) | schematic | pending |
-| conversion_gain | 80 to 120 uV/fC | 96.1, 96.3 | 80.8 (ss_hot), 113.8 (ff_cold) | schematic | met on the schematic |
-| inl | 1.0 of allowance | 0.55, 0.45 | 0.56 (ss_cold) | schematic | met |
-| inl_stretch (stretch) | 0.5 % | 1.03 % | 1.27 % (ss_hot) | schematic | printed, missed |
-| noise (estimate) | 6 fC | 4.6 fC | tt only | schematic | met on the schematic |
-| noise_stretch (stretch) | 4 fC | 4.6 fC | tt only | schematic | printed, missed |
-| residue | 3 mV | 0.09, 0.04 mV | 0.19 mV (ff_cold) | schematic | met on the schematic |
-| pedestal_mismatch | 12 mV sigma | 11.4 mV (30 samples) | tt only | schematic | met |
-| pm_integrate | 60 deg | 87.0, 88.8 | 70.1 (ff_cold); no value at ss_cold (F9) | schematic | pending |
-| pm_reset | 60 deg | 62.5, 67.4 | 45.4 (ff_cold); no value at ss_cold (F9) | schematic | pending |
-| pm_common_mode | 60 deg | 111.8, 111.9 | 109.7 (ff_cold); no value at ss_cold (F9) | schematic | pending |
-| supply_current | 12 mA | 9.48 mA | tt only | schematic | met |
+| function | 0 windows | 0 | 1 (ss_hot, F21) | schematic | pending |
+| conversion_gain | 80 to 120 uV/fC | 97.82, 98.31 | 84.65 (ss_hot), 114.20 (ff_cold) | schematic | met |
+| inl | 1.0 of allowance | 0.24, 0.27 | 0.46 (ss_cold) | schematic | met |
+| inl_stretch (stretch) | 0.5 % | 0.27 % | 1.26 % (ss_hot) | schematic | printed, missed |
+| noise (estimate) | 6 fC | 4.89 fC | tt only | schematic | met |
+| noise_stretch (stretch) | 4 fC | 4.89 fC | tt only | schematic | printed, missed |
+| residue | 3 mV | 0.0005, 0.19 mV | 0.39 mV (ff_cold) | schematic | met |
+| pedestal_mismatch | 12 mV sigma | 7.58 mV (30 samples) | tt only | schematic | met |
+| pm_integrate | 60 deg | 71.3, 73.1 | 67.6 (ff_cold) | schematic | met |
+| pm_reset | 60 deg | 117.9, 118.3 | 101.2 (ss_hot) | schematic | met |
+| pm_common_mode | 60 deg | 72.1, 72.3 | 69.4 (ff_cold) | schematic | met |
+| supply_current | 12 mA | 10.56 mA | tt only | schematic | met |
 | startup | 0 windows | 0 | 0 (all four) | schematic | met |
 | model_agreement | 3 % | not built | - | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | - | pending |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 | not built | - | - | pending |
-| own: overrange_recovery | 0 windows | 1 | 2 (ss_hot) | schematic | pending |
-| own: vce_channel | 1.5 V | 1.38 V | 1.57 V (ff_cold) | schematic | pending |
-| own: vce_startup | 1.5 V | 1.19 V | 1.31 V (ff_cold) | schematic | met |
-| own: vrefin_dip | 30 mV | 13.9 mV | 20.3 mV (ss_hot) | schematic | met |
-| own: residue_charge | 9.9 pC | 10.0 pC | 10.0 pC (all four) | schematic | met |
+| own: overrange_recovery | 0 windows | 0 | 1 (ss_hot, F21) | schematic | pending |
+| own: vce_channel | 1.5 V | 1.39 V | 1.39 V (ss_cold) | schematic | met |
+| own: vce_startup | 1.5 V | 1.45 V | 1.58 V (ss_cold, F22) | schematic | pending |
+| own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | schematic | met |
+| own: residue_charge | 9.9 pC | 10.0 pC | 9.996 pC (ff_cold) | schematic | met |
 | own: startup_early_strobes | 0 | 0 | 0 (all four) | schematic | met |
-| own: pm_vrefin | 60 deg | 76.7 | 71.5 (ff_cold); no value at ss_cold (F9) | schematic | pending |
+| own: pm_vrefin | 60 deg | 71.1 | 68.5 (ff_cold) | schematic | met |
 | own: rppd_noise | 0.9 to 1.1 | 1.00 | tt only | schematic | met |
+| own: vbc_op | 0.3 V | 0.16 V | 0.22 V (ff_cold) | schematic | met |
+| own: vbc_pulses | 0.3 V | 0.45 V | 0.56 V (ff_cold, F22) | schematic | pending |
+| own: trip_error | 5 mV | 0.52 mV | 3.61 mV (ss_hot); 99 at ss_cold (one case, F20) | schematic | pending |
+| own: threshold_current | 1 uA | 0.55 uA | 0.92 uA (ss_cold) | schematic | met |
+| own: decision_delay | 3 ns | 1.19 ns | 1.82 ns (ss_hot) | schematic | met |
+| own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
+| preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.916 (ss_hot) | extracted | met |
+| integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.1 | 300.5 (ss_hot) | extracted | met |
 
-The runs behind the table: benches channel, startup, gain, linearity, residue, pedestal (30
-fixed-seed mismatch samples), supply, stability and noise, each at the corners of its row. The
-small-signal benches settle 3 us; at ss_cold their first operating point still fails and the
-bench stops with no value (doc/failures.md F9). signoff/pending lists every row and part that is not met or not built, with its reason; CI
-prints it. The design failures met on the way are in doc/failures.md.
+The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml): zero DRC errors in
+the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator
+52,931 um2; the layout fault (one preamp pair unit on the other side's collector bus) is caught by
+LVS, and the channel's circuit fault (B's reset on A's lines) by function_tt. The gain term by
+term is in doc/gain.md, the crossing corners in doc/crossings.md (run outside CI). The channel
+bench's clk-to-window delay (review C8): 1.25 ns at tt, 2.14 to 2.16 ns at ss_hot, 2.00 to 2.02 ns
+at ss_cold, 0.85 ns at ff_cold, A and B within 22 ps (schematic, signoff sim, 2026-12-23).
+signoff/pending lists every row and part that is not met or not built, with its reason; CI prints
+it. The design failures met on the way are in doc/failures.md.
 
 ## Commands
 
@@ -103,29 +115,25 @@ Outside CI:
 
 ## Bench CPU time
 
-One ngspice thread a run, schematic, tt, on this machine (2026-12-23), measured with 1.2 us of
-settling before the clock starts; the benches now start the clock at 1 us. Every transient starts
-from all nodes at 0 V with a 200 ns supply ramp (doc/failures.md F1); the small-signal benches
-settle their circuit in a transient first. Each run is over the 3 minutes that review R8 set for
-a whole-channel transient: doc/failures.md F8 lists the cuts to come.
+One ngspice thread a run, schematic views, SPARSE 1.3, reltol 1e-3, on this machine
+(`signoff sim BENCH --corner C`, 2026-12-23, wall time of one run with four to eight runs sharing the
+eight cores). Every bench but startup starts from the channel's DC operating point.
 
-| Bench | Simulated after settling | CPU time (tt) |
-|---|---|---|
-| channel | 596 ns, 22 windows | 8 min 26 s |
-| linearity | 431 ns | 6 min 32 s |
-| startup | 1 us ramp, then 250 ns | 4 min 24 s |
-| residue | 181 ns | 3 min 44 s |
-| gain | 131 ns | 2 min 56 s |
-| pedestal (one sample of 30) | 131 ns | 2 min 40 s |
-| supply | 125 ns | 2 min 24 s |
-| stability (command) | settling, 7 operating points, 18 AC sweeps | 1 min |
-| noise (command) | settling, .noise | 36 s |
+| Bench | Simulated | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| channel | 22 windows (about 0.6 us) | 6 min 46 s | 5 min 25 s | 7 min 35 s | 6 min 31 s |
+| startup | 1 us ramp, then 250 ns | 4 min 29 s | 4 min 12 s | 4 min 32 s | 4 min 53 s |
+| linearity | 431 ns | 5 min 34 s | 4 min 8 s | 4 min 55 s | 4 min 39 s |
+| residue | 181 ns | 2 min 8 s | 2 min 3 s | 2 min 21 s | 2 min 0 s |
+| gain | 131 ns | 1 min 19 s | 1 min 5 s | 1 min 39 s | 1 min 16 s |
+| stability | 7 operating points, 18 AC sweeps | 1 min 25 s | 1 min 43 s | 2 min 32 s | 1 min 45 s |
+| comparator | 12 cases, 1.5 us | 56 s | 55 s | 54 s | 48 s |
+| pedestal (30 samples, 8 cores) | 131 ns each | 3 min 9 s | tt only | | |
+| supply | 125 ns | 1 min 15 s | tt only | | |
+| noise (command) | operating points, .noise | 20 s | tt only | | |
 
-The whole of .ci/run (tests, `signoff run` with every bench at the corners of its rows and the
-planted fault, the pending list) took 36 min 32 s and, run again on the next commit, 31 min 55 s
-on 8 cores on a clean clone (2026-12-23; about 225 CPU-minutes): over CI's aim of 30 minutes
-(doc/failures.md F8). Ten of those minutes are the stability bench at ss_cold, whose operating
-point fails (F9), and seven or eight the planted fault's channel run.
+With the drawn blocks' extracted netlists in place of their schematics, each run took three to six
+times longer (doc/failures.md F25). CI_TIME
 
 ## References
 

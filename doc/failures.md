@@ -193,6 +193,11 @@ named.
 - Fix: `reltol=1e-3 method=gear` in signoff/ilogate.toml (spice options); selft=0 (F13) gave
   about 13% more. Every bench but startup starts from the DC point (no settling), and the pedestal
   bench drives ilogate_core from 1.2 V phase sources (review V5). CPU times: README bench table.
+- Pedestal, core against whole channel: benches/pedestal_channel.sp is the same bench on ilogate
+  with its sequencer (`make pedestal-channel`, outside CI). Its runs so far were on earlier cells
+  or were stopped (a 30-sample run at 20:56 lost sample 27 to F13 and its folder was reused), so
+  the comparison at tt with the same seeds is not recorded yet: signoff/pending
+  (pedestal_comparison).
 
 ## F15. Integrator rework: gain spread from S_int and the operating point over temperature
 
