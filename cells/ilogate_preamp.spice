@@ -19,6 +19,7 @@
 * Self-heating: each Nx=2 instance dissipates <= 0.1 mW (under 1 K with the kit's rth), so selft=0 leaves
 *   the kit's thermal node out; with it, the whole channel's operating point failed on one of 30
 *   mismatch samples with the model's temperature-limiting NaN (doc/failures.md F13).
+* Drawn (layout/ilogate_preamp.py): no wire-load estimates here; the extracted netlist carries the wiring.
 * Quiescent current (tt): 4.0 mA tail + 40 uA diode (from ibp) = 4.04 mA from avdd/ibp.
 
 .subckt ilogate_preamp in_p in_n vrefin pre_p pre_n vcasc ibp avdd vss
@@ -105,5 +106,4 @@ xren16 en16 tail vss rppd w=1u l=2.12u ; 16*R_E = 615 ohm (70 + 257 ohm/um at w=
 * --- tail: ibp diode (4 fingers) mirrored x102 to 4 mA ---
 xmd ibp ibp vss vss sg13_hv_nmos w=20u l=1u ng=4 ; bias diode for ibp (40 uA), 4 x 5u fingers, V_GS ~0.8 V; same finger as xmt (4:408); 40 uA: the ~6 pF tail gate settles in ~150 ns
 xmt tail ibp vss vss sg13_hv_nmos w=2040u l=1u ng=408 ; tail 4 mA = 408/4 x ibp (2% over 100: the tail sits at V_DS ~0.33 V against the diode's 0.8 V); V_DSAT 0.15-0.2 V; L=1u: ratio within +-1% over corners (L=0.5u gave +-4%)
-* --- wire load estimates ---
 .ends ilogate_preamp

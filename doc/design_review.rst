@@ -183,7 +183,7 @@ each row).
      - blocks function at ss_hot; conversion_gain extracted
      - Term-by-term breakdown (doc/gain.md); Kelvin sense takes S_int's R_on out, constant-g_m FDA
        keeps eps flat; the preamp's A_i spread (-4.2 / +4.0%) is the price of the vcm window (F12).
-     - conversion_gain at every corner: 84.65 (ss_hot) to 114.20 uV/fC (ff_cold), inside 82.4 to
+     - conversion_gain at every corner: 84.42 (ss_hot) to 113.64 uV/fC (ff_cold), inside 82.4 to
        116.4; sub-pC tail windows at ss_hot still 21% under nominal (F21, open).
    * - C4
      - Reset-state phase margin 45.4 deg at ff_cold; no value at ss_cold.
@@ -201,7 +201,7 @@ each row).
      - Pedestal A - B 11.4 mV sigma over 30 samples; FDA loads as large as the npn pair.
      - pedestal_mismatch may fail extracted
      - 32 + 32 npn pair in the FDA, loads sized with it (integrator rework).
-     - pedestal_mismatch, 30 fixed-seed samples, tt: 7.58 mV sigma (schematic), met.
+     - pedestal_mismatch, 30 fixed-seed samples, tt: 7.57 mV sigma (schematic), met.
    * - C7
      - CI 37 min 47 s; a minute of each transient was settling from 0 V.
      - CI over its aim
@@ -250,12 +250,13 @@ Review of the revised plan (V1 to V5)
      - The 16-instance FDA pair alone gave 7.1 mV sigma between paths.
      - degrades margin
      - 32 instances a side.
-     - pedestal_mismatch: 7.58 mV sigma over 30 samples at tt.
+     - pedestal_mismatch: 7.57 mV sigma over 30 samples at tt.
    * - V5
      - Settling took about a minute of each run; the pedestal row's 30 runs carried the
        sequencer's 350 transistors.
      - degrades the 30-minute aim
      - DC start; the pedestal bench drives ilogate_core from 1.2 V sources through the level-ups;
-       its figure to be compared with the whole channel's (benches/pedestal_channel.sp, `make
-       pedestal-channel`): not recorded yet (doc/failures.md F14, signoff/pending).
+       shown equal at tt to the whole channel's (benches/pedestal_channel.sp, `make
+       pedestal-channel`: 7.58 against 7.57 mV sigma, at most 0.12 mV apart sample by sample;
+       doc/failures.md F14).
      - CI time and the per-bench CPU table in the README.

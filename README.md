@@ -41,8 +41,10 @@ A's first window has closed.
 ## Results
 
 From `signoff run` on every configuration in signoff/ in .ci/run on a clean clone of this
-repository, 2026-12-23 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
-ff_cold of the locked limits), CI_VERDICT. The channel's rows
+repository, 2026-12-24 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
+ff_cold of the locked limits). The channel's configuration ended SIGNOFF OPEN (every failure stands
+on signoff/pending; the planted circuit fault was caught), the two drawn blocks' configurations
+SIGNOFF PASS (the preamp's layout fault caught by LVS). The channel's rows
 simulate the schematics of every block (the drawn preamp's and integrator's extracted netlists wait
 on CPU time: doc/failures.md F25, signoff/pending extracted_views); the two drawn blocks' own rows
 run on their extracted netlists. Two-path rows give A then B.
@@ -51,16 +53,16 @@ run on their extracted netlists. Two-path rows give A then B.
 |---|---|---|---|---|---|
 | function_tt (channel errors) | 0 windows | 0 of 18 | tt only | schematic | met |
 | function | 0 windows | 0 | 1 (ss_hot, F21) | schematic | pending |
-| conversion_gain | 80 to 120 uV/fC | 97.82, 98.31 | 84.65 (ss_hot), 114.20 (ff_cold) | schematic | met |
-| inl | 1.0 of allowance | 0.24, 0.27 | 0.46 (ss_cold) | schematic | met |
-| inl_stretch (stretch) | 0.5 % | 0.27 % | 1.26 % (ss_hot) | schematic | printed, missed |
+| conversion_gain | 80 to 120 uV/fC | 97.51, 97.93 | 84.42 (ss_hot), 113.64 (ff_cold) | schematic | met |
+| inl | 1.0 of allowance | 0.27, 0.28 | 0.46 (ss_cold) | schematic | met |
+| inl_stretch (stretch) | 0.5 % | 0.30, 0.28 % | 1.26 % (ss_hot) | schematic | printed, missed |
 | noise (estimate) | 6 fC | 4.89 fC | tt only | schematic | met |
 | noise_stretch (stretch) | 4 fC | 4.89 fC | tt only | schematic | printed, missed |
-| residue | 3 mV | 0.0005, 0.19 mV | 0.39 mV (ff_cold) | schematic | met |
-| pedestal_mismatch | 12 mV sigma | 7.58 mV (30 samples) | tt only | schematic | met |
-| pm_integrate | 60 deg | 71.3, 73.1 | 67.6 (ff_cold) | schematic | met |
-| pm_reset | 60 deg | 117.9, 118.3 | 101.2 (ss_hot) | schematic | met |
-| pm_common_mode | 60 deg | 72.1, 72.3 | 69.4 (ff_cold) | schematic | met |
+| residue | 3 mV | 0.033, 0.002 mV | 0.16 mV (ff_cold) | schematic | met |
+| pedestal_mismatch | 12 mV sigma | 7.57 mV (30 samples) | tt only | schematic | met |
+| pm_integrate | 60 deg | 73.1, 71.3 | 67.6 (ff_cold) | schematic | met |
+| pm_reset | 60 deg | 118.3, 117.9 | 101.2 (ss_hot) | schematic | met |
+| pm_common_mode | 60 deg | 72.3, 72.1 | 69.4 (ff_cold) | schematic | met |
 | supply_current | 12 mA | 10.56 mA | tt only | schematic | met |
 | startup | 0 windows | 0 | 0 (all four) | schematic | met |
 | model_agreement | 3 % | not built | - | - | pending |
@@ -90,8 +92,10 @@ LVS, and the channel's circuit fault (B's reset on A's lines) by function_tt. Th
 term is in doc/gain.md, the crossing corners in doc/crossings.md (run outside CI). The channel
 bench's clk-to-window delay (review C8): 1.25 ns at tt, 2.14 to 2.16 ns at ss_hot, 2.00 to 2.02 ns
 at ss_cold, 0.85 ns at ff_cold, A and B within 22 ps (schematic, signoff sim, 2026-12-23).
-signoff/pending lists every row and part that is not met or not built, with its reason; CI prints
-it. The design failures met on the way are in doc/failures.md.
+The pedestal bench drives ilogate_core from 1.2 V sources (review V5); on the whole channel with
+the same 30 seeds it reads 7.58 mV sigma against 7.57, each sample within 0.12 mV (`make
+pedestal-channel`, 2026-12-24). signoff/pending lists every row and part that is not met or not
+built, with its reason; CI prints it. The design failures met on the way are in doc/failures.md.
 
 ## Commands
 
@@ -133,7 +137,12 @@ eight cores). Every bench but startup starts from the channel's DC operating poi
 | noise (command) | operating points, .noise | 20 s | tt only | | |
 
 With the drawn blocks' extracted netlists in place of their schematics, each run took three to six
-times longer (doc/failures.md F25). CI_TIME
+times longer (doc/failures.md F25).
+
+The whole of .ci/run (tests, `signoff run` on the three configurations with their faults, the
+pending list) took 16 min 35 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
+commit before the one that records it); the first clean-clone run of this landing stopped after
+11 min 51 s on the planted fault's patch, which no longer applied to the core (remade since).
 
 ## References
 

@@ -194,10 +194,10 @@ named.
   about 13% more. Every bench but startup starts from the DC point (no settling), and the pedestal
   bench drives ilogate_core from 1.2 V phase sources (review V5). CPU times: README bench table.
 - Pedestal, core against whole channel: benches/pedestal_channel.sp is the same bench on ilogate
-  with its sequencer (`make pedestal-channel`, outside CI). Its runs so far were on earlier cells
-  or were stopped (a 30-sample run at 20:56 lost sample 27 to F13 and its folder was reused), so
-  the comparison at tt with the same seeds is not recorded yet: signoff/pending
-  (pedestal_comparison).
+  with its sequencer (`make pedestal-channel`, outside CI). On the cells of the clean-clone CI run
+  (2026-12-24), with the same 30 seeds at tt: 7.58 mV sigma on the whole channel against 7.57 mV
+  from benches/pedestal.sp (the CI's figure); sample by sample the two differ by at most 0.12 mV
+  (mean -0.003 mV). An earlier whole-channel run lost sample 27 to F13.
 
 ## F15. Integrator rework: gain spread from S_int and the operating point over temperature
 
@@ -279,7 +279,7 @@ named.
   nominal: 0.6 mV past the 20% allowance, one error (row function); window 20 (0.48 pC, the tail of
   the 30 pC pulse) the same, 78.9 uV/fC (row overrange_recovery: it is the same effect, not a
   recovery failure). tt, ss_cold and ff_cold have no error.
-- Cause: the gain at ss_hot is 15.4% under nominal (C_f +10% and the preamp's current gain -4%:
+- Cause: the gain at ss_hot is 15.6% under nominal (C_f +10% and the preamp's current gain -4%:
   doc/gain.md), and windows whose pin current is only the decaying tail of an earlier pulse read a
   further 5 to 7% low. The likely reason (an analysis, not yet checked by a run): the integrator's
   effective window (the pmos S_int conducts only once its
