@@ -31,7 +31,7 @@ First round (R1 to R8)
        regulator (at most 10 ohm to 50 MHz at 3 mA, at most 1 mA quiescent).
      - benches/input_network.inc (pin ammeters vq_p, vq_n); gain, linearity, channel, startup
        benches measure charge that way; residue prints vrefin_dip_mv (own row vrefin_dip, at most
-       30 mV): 13.9 mV at tt, schematic, 2026-12-23.
+       30 mV): 14.7 mV at tt, 16.4 mV at ss_hot, schematic, clean-clone CI run, 2026-12-24.
    * - R2
      - At ff_cold vcm reaches 2.5 to 2.6 V and the mux outputs 3.2 V, outside a 1.2 to 2.4 V
        comparator range; an undegenerated comparator is fully steered by a 0.5 V threshold, so
@@ -54,8 +54,9 @@ First round (R1 to R8)
      - degrades margin (residue); over-range untested
      - Slew budgeted as 2 V_T omega_u; the channel bench records a 30 pC pulse and the windows
        after it.
-     - residue row (0.04 and 0.09 mV at tt); channel bench overrange_errors (own row
-       overrange_recovery): 1 at tt, open, doc/failures.md F4.
+     - residue row (0.03 and 0.002 mV at tt, 0.16 mV at ff_cold); channel bench overrange_errors
+       (own row overrange_recovery): 0 at tt, ss_cold and ff_cold, 1 at ss_hot (a tail window,
+       doc/failures.md F21), open.
    * - R5
      - From 0 V, in reset (VG = out), the input pair can stay off with the outputs held low: a
        second stable state; an off pair sees V_CE of about 2 V (kit limit 1.6 V).
@@ -64,9 +65,9 @@ First round (R1 to R8)
        current-mode CM loop); AC and noise decks check their operating point; no npn above
        1.5 V V_CE in any state.
      - startup row (from all nodes at 0 V, first A and B windows counted); vce_max_v in channel and
-       startup (own rows, at most 1.5 V; 1.38 V and 1.19 V at tt); op_ok in the stability and noise
-       benches. The DC point itself does not converge in ngspice from scratch (doc/failures.md F1):
-       the benches start from 0 V.
+       startup (own rows, at most 1.5 V; 1.39 V and 1.45 V at tt; 1.58 V in startup at ss_cold,
+       open, F22); V_BE checks of every pair in the stability and noise benches. The DC point now
+       converges from scratch at every corner (F11, F13); only the startup bench starts from 0 V.
    * - R6
      - dec was to be sampled on the edge that drops strobe; a latch that precharges on that edge
        changes dec 0.25 to 0.3 ns later at ff_cold, against 0.05 to 0.2 ns of clock delay.
@@ -80,15 +81,16 @@ First round (R1 to R8)
      - blocks pedestal_mismatch
      - At least 16 separate instances per side in the preamp and integrator input pairs, no m=;
        common-centroid when drawn.
-     - pedestal_mismatch row (30 fixed-seed samples): 11.4 mV sigma at tt, schematic, 2026-12-23.
+     - pedestal_mismatch row (30 fixed-seed samples): 7.57 mV sigma at tt, schematic, clean-clone
+       CI run, 2026-12-24 (11.4 mV on the first cut).
    * - R8
      - About 30 whole-channel transients and 30 mismatch runs a landing at up to 3 min each fill
        most of CI's 30 minutes; the 3 minutes were untimed.
      - degrades margin (CI time)
      - A simulated-time budget per bench; the first whole-channel run timed; CPU time per bench
        reported.
-     - README, table of bench CPU times; CI run time recorded there. The first whole-channel run
-       took 7 min 40 s at tt, over the 3 minutes: doc/failures.md F8 lists the cuts.
+     - README, table of bench CPU times; CI run time recorded there (16 min 35 s on a clean clone,
+       2026-12-24). A whole-channel run still takes 5 to 8 minutes (doc/failures.md F8, F14).
 
 Second reading of the plan
 --------------------------
@@ -117,8 +119,8 @@ Second reading of the plan
      - could ship a marginal regulator
      - Own row: phase margin of the vrefin loop, 60 degrees or more at every corner, with both
        input networks connected, at rest and sourcing 3 mA.
-     - stability bench, pm_vrefin_deg (own row pm_vrefin): 76.7 deg at rest and 76.7 deg at
-       3 mA, tt, schematic, 2026-12-23; the other corners run in CI.
+     - stability bench, pm_vrefin_deg (own row pm_vrefin): 71.1 deg at tt, 68.5 deg at ff_cold
+       (the lower of rest and 3 mA), schematic, clean-clone CI run, 2026-12-24.
    * - S3
      - The pulse is timed from the clk edge but the switches move later; with 1 ns of delay the
        first 2.5 pC of the residue bench's 4 ns pulse would go into the other integrator while the

@@ -140,8 +140,8 @@ With the drawn blocks' extracted netlists in place of their schematics, each run
 times longer (doc/failures.md F25).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their faults, the
-pending list) took 16 min 35 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
-commit before the one that records it); the first clean-clone run of this landing stopped after
+pending list) took 16 min 35 s on 8 cores on a clean clone with an empty HOME (2026-12-24), and
+16 min 34 s again on the commit that recorded it, with the same verdicts; the first clean-clone run of this landing stopped after
 11 min 51 s on the planted fault's patch, which no longer applied to the core (remade since).
 
 ## References
