@@ -56,14 +56,14 @@ xmts t_s gl sts vss sg13_hv_nmos w=480u l=12u ng=48 ; signal-pair tail 80 uA (8 
 xrsts sts vss vss rppd w=8u l=20u ; tail degeneration 650 ohm (52 mV): r_o x2.5; matched to xrstt
 xmtt t_t gl stt vss sg13_hv_nmos w=480u l=12u ng=48 ; threshold-pair tail, identical to xmts
 xrstt stt vss vss rppd w=8u l=20u ; matched to xrsts
-xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V < e2 min 0.2 V stage-2 tail ~45 uA (not critical); Vdsat ~0.15 V < e2 min 0.25 V
+xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V, under e2's lowest level (0.2 V)
 xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos reference
 xrspb spb vss vss rppd w=1u l=20u ; as xrsb
 xmpd vbpd vbp avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (gate line closed through xmph); folds are 8.6x
 xmph vss vbpd vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
 xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20)
 xmpr vgc2 vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the stage-2 cascode replica
-xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.35 V at 5 uA: keeps the fold cascodes saturated up to c_p ~2.4 V at avdd 3.0 V, fold V_SD >= 0.4 V fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner
+xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner, cascodes saturated up to c_p ~2.4 V at avdd 3.0 V
 xmpcn vbpc gl vss vss sg13_hv_nmos w=30u l=12u ng=3 ; 5 uA (half unit) into xmpc
 * --- stage 1: signal pair, R_E/2 = 16.25 k a side (75 uA x R_E/2 = 1.2 V: linear past 1.1 V) ---
 xqsp1 c_sp in_p e_sp vss npn13G2 Nx=1 selft=0 ; signal pair p side, 1 of 8 separate instances (2.6 mV V_BE sigma each); matched to xqsn*, xqtp*, xqtn*
