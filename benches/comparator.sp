@@ -32,6 +32,10 @@
 * moves, i.e. everything the comparator draws (the bench's own threshold change at a case start,
 * which charges the pins through 1 kohm, is left out); ith_q_fc, the largest charge that either pin
 * takes from its source between two strobes (a kickback would show here); and one echo line per case.
+* SPARSE 1.3 for this deck whatever the configuration selects (a later .options line wins): with
+* KLU its transient had not finished after 10 minutes at tt, against under a minute with SPARSE
+* (`signoff run`, 2026-12-24; doc/failures.md F27). It holds no drawn block.
+.options sparse
 .param tcm_lo=1.7 tcm_hi=1.85
 .param tslot=6.25n tper=25n tb=20n nsar=4 nk=5 ncase=12 s0=4m vdel=2.25m
 .csparam tslot={tslot} tper={tper} tb={tb} nsar={nsar} nk={nk} ncase={ncase} tcm_lo={tcm_lo} tcm_hi={tcm_hi}

@@ -47,8 +47,13 @@ xrt tn vss vss rppd w=10u l=1.66u
 itn vss tn dc 1u ac 1
 
 .control
+* Every op is checked through opok, set to 0 in const before it: a failed op leaves a new plot with
+* empty vectors, the test expression on it fails and opok stays 0; a NaN solution reads 0 too.
+setplot const
+let opok = 0
 op
-if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+if opok = 0
   echo "Error: the operating point did not converge"
   quit 1
 end
@@ -62,8 +67,11 @@ echo "rt_noise_v = $&rt_noise"
 * A integrates, B in reset.
 alter @vint_a[dc] = $&dv
 alter @vrst_a[dc] = 0
+setplot const
+let opok = 0
 op
-if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+if opok = 0
   echo "Error: the operating point did not converge"
   quit 1
 end

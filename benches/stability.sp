@@ -63,6 +63,9 @@ alter @r.xc.rwb_n[resistance]=1e12
 alter @r.xc.xbias.rwv[resistance]=1e12
 * Control vectors live in the const plot, which every analysis plot sees; results are carried
 * out of an analysis plot through string variables.
+* Every op is checked through opok, set to 0 in const before it: a failed op leaves a new plot with
+* empty vectors, the test expression on it fails and opok stays 0; a NaN solution reads 0 too. The
+* deck then stops with an error (a failed operating point is never read from an older plot).
 setplot const
 let vbc_max_v = -1
 let st = 1
@@ -79,8 +82,11 @@ while st le 2
     alter @vrst_a[dc] = 0
     alter @vrst_b[dc] = 0
   end
+  setplot const
+  let opok = 0
   op
-  if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+  let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+  if opok = 0
     echo "Error: the operating point did not converge"
     quit 1
   end
@@ -237,22 +243,31 @@ let ld = 0
 while ld le 1
   if ld = 1
     alter @ivload[dc] = 1m
+    setplot const
+    let opok = 0
     op
-    if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+    let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+    if opok = 0
       echo "Error: the operating point did not converge"
       quit 1
     end
     alter @ivload[dc] = 2m
+    setplot const
+    let opok = 0
     op
-    if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+    let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+    if opok = 0
       echo "Error: the operating point did not converge"
       quit 1
     end
   end
   let iload = 3m*ld
   alter @ivload[dc] = $&iload
+  setplot const
+  let opok = 0
   op
-  if vecmax(abs(v(xc.vrefin))) ne vecmax(abs(v(xc.vrefin)))
+  let opok = vecmax(abs(v(xc.vrefin))) eq vecmax(abs(v(xc.vrefin)))
+  if opok = 0
     echo "Error: the operating point did not converge"
     quit 1
   end

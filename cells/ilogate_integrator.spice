@@ -172,8 +172,8 @@ xm2l_n fon pb avdd avdd sg13_hv_pmos w=210u l=0.5u ng=30 ; matched with xm2l_p
 * --- Miller compensation with zero resistor, per side
 xrz_p  x_p z_p vss rppd w=2u l=2u ; R_z ~0.3 kohm: LHP zero above the crossing (larger R_z makes a second crossing, F6)
 xrz_n  x_n z_n vss rppd w=2u l=2u ; R_z, matched with xrz_p
-xcc_p  fop z_p cap_cmim w=41u l=41u ; C_c 2.5 pF: GBW g_m1/C_c ~0.5 GHz, eps 6.2-7.7% and flat (constant g_m); PM >= 64 deg integrating
-xcc_n  fon z_n cap_cmim w=41u l=41u ; C_c, matched with xcc_p
+xcc_p  fop z_p cap_cmim w=43.5u l=43.5u ; C_c 2.8 pF: GBW g_m1/C_c ~0.45 GHz, eps 6.9-8.6% and flat (constant g_m); 2.5 pF left 60.1 deg integrating at ff_cold on the extracted view, 2.8 pF 66 (doc/failures.md F27)
+xcc_n  fon z_n cap_cmim w=43.5u l=43.5u ; C_c, matched with xcc_p
 .ends ilogate_integrator_fda
 
 .subckt ilogate_integrator in_p in_n out_p out_n fo_p fo_n vcm int int_b rst rst_b ibi avdd vss

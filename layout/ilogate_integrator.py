@@ -383,8 +383,8 @@ def cap_row(name, caps, gap=3.0):
 
 cap_row('r_cf', [('xcf_p', 'out_n', 'vg_p', 44.72, False), ('xcf_n', 'out_p', 'vg_n', 44.72, True)])
 rows[-1].shift = -(rows[-1].edges['xcf_p'][0] + rows[-1].edges['xcf_n'][1]) / 2
-cap_row('r_cc', [('xcc_p', 'fo_p', 'z_p', 41, False), ('xccs_p', 'out_p', 'cms', 5, False),
-                 ('xccs_n', 'out_n', 'cms', 5, True), ('xcc_n', 'fo_n', 'z_n', 41, True)])
+cap_row('r_cc', [('xcc_p', 'fo_p', 'z_p', 43.5, False), ('xccs_p', 'out_p', 'cms', 5, False),
+                 ('xccs_n', 'out_n', 'cms', 5, True), ('xcc_n', 'fo_n', 'z_n', 43.5, True)])
 rows[-1].shift = -(rows[-1].edges['xcc_p'][0] + rows[-1].edges['xcc_n'][1]) / 2
 for row in rows[:2]:
     row.shift = 0.0
