@@ -288,6 +288,80 @@ named.
 - Status: open (first attempt). Both rows stand on signoff/pending with these figures. To try:
   sharper S_int control edges or a switch whose threshold sits at mid-swing, and a flatter A_i.
 
+### Attempt 2 (2026-12-24): cause found by runs; faster level-up
+
+- Symptom, rerun before any change (channel bench, ss_hot, signoff sim, schematic, 2026-12-24,
+  build/sim/tail_ch_ss_hot_base): errors 1, window 17 (0.507 pC) holds 40.1 mV over B's
+  pedestal against 50.7 +- 10.1 mV; overrange_errors 1, window 20 (0.483 pC) 38.0 mV against
+  48.3 +- 9.7; clk-to-window delay 2.14 ns (A), 2.16 ns (B).
+- What these windows hold: the bench's pulses reach the pins 0.5 ns after their clk edge, the
+  switch edge comes 2.14 ns after it at ss_hot, so the first 1.64 ns of every pulse is counted in
+  the window before it. Window 17 is 0.15 pC of window 15's tail plus about 0.36 pC of the leading
+  edge of window 18's 30 pC pulse; window 20 is 0.37 pC of tail plus 0.15 pC of window 21's
+  leading edge; window 1 (B's pedestal) is 0.147 pC of window 2's leading edge, so the bench's
+  ped_b is -5.89 mV where A's is -0.006 mV.
+- Dev runs (build/dev, not committed: the bench's run.sp at ss_hot with one 11.9 pC pulse in
+  window 3 (B) at the bench's timing, 0 V ammeters between the preamp outputs and each
+  integrator's R_in; and the same deck with a constant 30 uA input; both 2026-12-24):
+  - A pure tail does not read low. Window 4 (A, 1.57 pC, first tail) reads 87.8 uV/fC, window 5
+    (B, 0.134 pC, second tail, nothing else in it) 87.7, the pulse's own window 84.5, the
+    constant input 85.05 on both paths. Window 2 (A), which holds only the pulse's leading edge
+    (150.3 fC at the pins), reads 61.0 uV/fC: 28% of that charge is missing.
+  - Where it goes: A's R_in carries 26.7 fC inside the window and 12.6 fC in the 3 ns after A's
+    edge (much of that only charges the ri_ node); C_f holds 30.3 fC (9.17 mV x 3.3 pF) of the
+    42.1 fC that the constant-input ratio gives; the rest is integrated by B in window 3. Over
+    windows 2 to 5 the held values give 84.66 uV/fC against 85.05 with a constant input: the
+    charge is moved to the next window, not lost (0.46% lost at the hand-overs).
+  - Effective window referred to the pins (held values fitted to the pin charge of windows
+    shifted at each end, rms 0.07 mV): it opens 0.44 ns and closes 0.20 ns before the bench's
+    edges (tt: 0.38 and 0.14 ns, same deck at tt).
+  - Terms: the preamp's differential output follows the pin current by 0.21 ns at ss_hot (10%
+    and 50% points of the pulse's rise; 0.23 ns at tt), the output pole of R_L || R_in with the
+    pre node's capacitance; R_in into the ri_ node adds more (not separated by these runs). S_int itself stops conducting
+    about 0.15 ns after sint_a's avdd/2 crossing (its gate sint_a_b lags sint_a by 0.13 ns on that
+    edge) and B's starts about 0.1 ns before sint_b's crossing: A and B overlap by about 0.15 ns
+    (both conduct, the total rises from 8.4 to 13.7 uA), with no gap into R_L alone. Charge
+    sharing on ri_ at closing is under 0.6 fC (constant input). vcm dips 0.43 V at every
+    hand-over (gate-to-well coupling of the switches); 10 pF on vcm made window 2 read 58.2
+    instead of 61.0 uV/fC: not the cause.
+- Cause: the first attempt's hypothesis is refuted: S_int's window is longer than the pin window,
+  not shorter. The integrator's window referred to the pins closes 0.2 ns before the bench's edge
+  because the pin-to-VG path (0.21 ns in the preamp, about 0.35 ns with R_in and the ri_ node by
+  difference) is slower than S_int's lag behind its control line (about 0.15 ns), so the charge that reaches the pins in a window's last 0.2 ns is
+  integrated by the next window. Only a steep pulse edge late in a window makes that large, which
+  the 2.14 ns clk-to-window delay at ss_hot puts into windows 1, 17 and 20 (at tt the delay is
+  1.25 ns and the gain 97.5, so nothing fails). A superposition model of the bench (the pin
+  current of the 11.9 pC pulse scaled to each bench pulse, held value = 84 uV/fC x pin charge in
+  the shifted windows, the bench's rule with its pedestals) gives window 17 9.8 mV off against
+  9.5 allowed and finds the row met for a closing lead of at most 0.1 ns at any delay, or for a
+  delay of at most 1.45 ns with the present lead.
+- Fix (undrawn, ilogate_levelup): latch pull-downs 20u (was 6u) against 2u cross pull-ups (was
+  0.8u), each pull-down driven by its own 3u/6u lv inverter (one more lv stage): the level-up
+  takes 1.41 to 1.54 ns at ss_hot (was 1.73 to 1.90; its input from a buffer, its switch loads,
+  dev run at all four corners, output edges unchanged), with sint_a_b still lagging sint_a by
+  0.13 ns where S_int opens.
+- Runs (channel bench, signoff sim, schematic, 2026-12-24):
+  - ss_hot (build/sim/tail_ch_ss_hot_lu1): clk-to-window 1.85 / 1.87 ns; overrange_errors 0
+    (window 20, 0.432 pC: 34.9 mV against 43.2 +- 8.6); errors 1: window 17 (0.357 pC) holds
+    28.4 mV over B's pedestal against 35.7 +- 7.1 mV, 0.13 mV outside.
+  - tt (build/sim/tail_ch_tt_lu1): errors 0, overrange_errors 0, 1.16 / 1.17 ns, V_CE 1.38 V.
+  - ff_cold (build/sim/tail_ch_ff_cold_lu1): errors 0, overrange_errors 0, 0.80 / 0.81 ns,
+    V_CE 1.37 V.
+  - ss_cold (build/sim/tail_ch_ss_cold_lu1): errors 0, overrange_errors 0, 1.76 / 1.78 ns,
+    V_CE 1.39 V.
+  - Gain bench (signoff sim, schematic, 2026-12-24, build/sim/tail_gain_CORNER_lu1), A and B:
+    84.45 / 84.70 uV/fC (ss_hot), 97.52 / 97.98 (tt), 91.08 / 91.32 (ss_cold), 113.12 / 113.66
+    (ff_cold): within 0.3% of doc/gain.md's figures, inside 82.4 to 116.4. Residue bench at ss_hot
+    (build/sim/tail_res_ss_hot_lu1): 0.002 / 0.006 mV, vrefin dip 16.4 mV, 9.999 pC tested.
+- Status: overrange_recovery met at every corner; function still 1 window at ss_hot (0.13 mV),
+  on signoff/pending. What would close it (evidence above; the first two are drawn blocks, not
+  edited here): a faster preamp output (the pre node's capacitance, chiefly the 800 um cascode
+  drains, sets the 0.21 ns); S_int opening later relative to its control line inside the
+  integrator; a clk-to-window delay of at most about 1.45 ns at ss_hot (this cell's topology
+  gave no more than 0.45 ns in the dev sweeps). Delaying sint_a_b against sint_a on purpose would
+  close the row but moves the switch away from the line that defines the window edge; it is left
+  to the architecture's owner.
+
 ## F22. The comparator's pairs leave forward-active range outside the decision
 
 - Symptom: linearity bench (signoff sim, 2026-12-23): vbc_max_v 0.449 V (tt), 0.357 (ss_hot), 0.433
