@@ -186,7 +186,9 @@ each row).
      - Term-by-term breakdown (doc/gain.md); Kelvin sense takes S_int's R_on out, constant-g_m FDA
        keeps eps flat; the preamp's A_i spread (-4.2 / +4.0%) is the price of the vcm window (F12).
      - conversion_gain at every corner: 84.42 (ss_hot) to 113.64 uV/fC (ff_cold), inside 82.4 to
-       116.4; sub-pC tail windows at ss_hot still 21% under nominal (F21, open).
+       116.4; one sub-pC window at ss_hot 0.13 mV outside its allowance: it holds the leading
+       edge of the next pulse, which the integrator's window, 0.2 ns early at the pins, gives to
+       the next window (F21, open).
    * - C4
      - Reset-state phase margin 45.4 deg at ff_cold; no value at ss_cold.
      - blocks pm_reset
@@ -197,8 +199,8 @@ each row).
      - After 30 pC, A's next window held 0.35 V for 0.04 V of charge; V_CE 1.57 V at ff_cold.
      - a 3x over-range pulse costs the next crossing
      - S_rst, S_eq and S_x in reset: no slewing (F4, F16).
-     - own rows overrange_recovery (0 windows at tt, ss_cold, ff_cold; 1 at ss_hot, a 0.48 pC
-       tail window 21% under nominal, F21) and vce_channel (1.30 to 1.39 V, met), channel bench.
+     - own rows overrange_recovery (0 windows at every corner since the faster level-up, F21) and
+       vce_channel (1.29 to 1.39 V, met), channel bench.
    * - C6
      - Pedestal A - B 11.4 mV sigma over 30 samples; FDA loads as large as the npn pair.
      - pedestal_mismatch may fail extracted
@@ -215,8 +217,9 @@ each row).
      - degrades the function for users
      - A datasheet figure, equal for int_a and int_b; sizing of the level-up tried, no gain on both
        edges.
-     - channel bench window_delay_ns (A then B): 1.25 ns (tt), 2.14 to 2.16 (ss_hot), 2.00 to 2.02
-       (ss_cold), 0.85 (ff_cold), A and B within 22 ps; the datasheet is pending.
+     - channel bench window_delay_ns (A then B): 1.16 to 1.17 ns (tt), 1.85 to 1.87 (ss_hot), 1.76
+       to 1.78 (ss_cold), 0.80 to 0.81 (ff_cold), A and B within 22 ps, after the level-up's latch
+       was made faster (F21); the datasheet is pending.
 
 Review of the revised plan (V1 to V5)
 -------------------------------------

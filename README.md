@@ -52,8 +52,8 @@ run on their extracted netlists. Two-path rows give A then B.
 | Row | Limit | Typical (tt) | Worst over corners | View | Status |
 |---|---|---|---|---|---|
 | function_tt (channel errors) | 0 windows | 0 of 18 | tt only | schematic | met |
-| function | 0 windows | 0 | 1 (ss_hot, F21) | schematic | pending |
-| conversion_gain | 80 to 120 uV/fC | 97.51, 97.93 | 84.42 (ss_hot), 113.64 (ff_cold) | schematic | met |
+| function | 0 windows | 0 | 1 (ss_hot, 0.13 mV outside, F21) | schematic | pending |
+| conversion_gain | 80 to 120 uV/fC | 97.52, 97.98 | 84.45 (ss_hot), 113.66 (ff_cold) | schematic | met |
 | inl | 1.0 of allowance | 0.27, 0.28 | 0.46 (ss_cold) | schematic | met |
 | inl_stretch (stretch) | 0.5 % | 0.30, 0.28 % | 1.26 % (ss_hot) | schematic | printed, missed |
 | noise (estimate) | 6 fC | 4.89 fC | tt only | schematic | met |
@@ -68,7 +68,7 @@ run on their extracted netlists. Two-path rows give A then B.
 | model_agreement | 3 % | not built | - | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | - | pending |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 | not built | - | - | pending |
-| own: overrange_recovery | 0 windows | 0 | 1 (ss_hot, F21) | schematic | pending |
+| own: overrange_recovery | 0 windows | 0 | 0 | schematic | met |
 | own: vce_channel | 1.5 V | 1.39 V | 1.39 V (ss_cold) | schematic | met |
 | own: vce_startup | 1.5 V | 1.45 V | 1.58 V (ss_cold, F22) | schematic | pending |
 | own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | schematic | met |
@@ -90,8 +90,9 @@ the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2
 52,931 um2; the layout fault (one preamp pair unit on the other side's collector bus) is caught by
 LVS, and the channel's circuit fault (B's reset on A's lines) by function_tt. The gain term by
 term is in doc/gain.md, the crossing corners in doc/crossings.md (run outside CI). The channel
-bench's clk-to-window delay (review C8): 1.25 ns at tt, 2.14 to 2.16 ns at ss_hot, 2.00 to 2.02 ns
-at ss_cold, 0.85 ns at ff_cold, A and B within 22 ps (schematic, signoff sim, 2026-12-23).
+bench's clk-to-window delay (review C8): 1.16 to 1.17 ns at tt, 1.85 to 1.87 ns at ss_hot, 1.76 to
+1.78 ns at ss_cold, 0.80 to 0.81 ns at ff_cold, A and B within 22 ps (schematic, signoff sim,
+2026-12-24, after the faster level-up of doc/failures.md F21).
 The pedestal bench drives ilogate_core from 1.2 V sources (review V5); on the whole channel with
 the same 30 seeds it reads 7.58 mV sigma against 7.57, each sample within 0.12 mV (`make
 pedestal-channel`, 2026-12-24). signoff/pending lists every row and part that is not met or not

@@ -46,6 +46,9 @@ outputs in reset, doc/failures.md F16), so C_c and the integrating f_u are those
 Margins: every term but C_f's spreads within -4.2% / +4.0% (A_i) and -0.6% / +0.5% (the rest). The gain
 keeps 3% inside both limits (82.4 to 116.4 uV/fC) on the schematic: 84.42 at ss_hot (lowest),
 113.64 at ff_cold (highest); on the extracted preamp and integrator the gain read 97.47 and 97.95
-at tt (gain bench, dev run with the kit's self-heating still on the extracted npns). The sub-pC windows of the channel bench read up to 7% under their
-corner's 5 pC gain at ss_hot (78.7 uV/fC on a 0.51 pC window that holds only the tail of an
-earlier pulse): doc/failures.md F21.
+at tt (gain bench, dev run with the kit's self-heating still on the extracted npns). A pulse's
+tail alone reads about 3% over its corner's 5 pC gain; a window that holds the leading edge of the
+next pulse reads low, since the integrator's window referred to the pins closes 0.2 ns before the
+control line's edge (61 uV/fC on 150 fC of leading edge at ss_hot, dev run): doc/failures.md F21.
+After the faster level-up (F21, attempt 2) the gain bench reads 84.45 / 84.70 (ss_hot), 97.52 /
+97.98 (tt), 91.08 / 91.32 (ss_cold) and 113.12 / 113.66 uV/fC (ff_cold), 2026-12-24.
