@@ -352,7 +352,10 @@ named.
   - Gain bench (signoff sim, schematic, 2026-12-24, build/sim/tail_gain_CORNER_lu1), A and B:
     84.45 / 84.70 uV/fC (ss_hot), 97.52 / 97.98 (tt), 91.08 / 91.32 (ss_cold), 113.12 / 113.66
     (ff_cold): within 0.3% of doc/gain.md's figures, inside 82.4 to 116.4. Residue bench at ss_hot
-    (build/sim/tail_res_ss_hot_lu1): 0.002 / 0.006 mV, vrefin dip 16.4 mV, 9.999 pC tested.
+    (build/sim/tail_res_ss_hot_lu1): 0.002 / 0.006 mV, vrefin dip 16.4 mV, 9.999 pC tested; at tt
+    (build/sim/tail_res_tt_lu1): 0.002 / 0.068 mV, 14.7 mV, 9.997 pC. Startup bench at ss_hot
+    (build/sim/tail_startup_ss_hot_lu1): 0 windows, 0 early strobes, V_CE 1.45 V. Not rerun with
+    this level-up: supply, comparator, linearity, stability, noise, pedestal.
 - Status: overrange_recovery met at every corner; function still 1 window at ss_hot (0.13 mV),
   on signoff/pending. What would close it (evidence above; the first two are drawn blocks, not
   edited here): a faster preamp output (the pre node's capacitance, chiefly the 800 um cascode
