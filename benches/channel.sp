@@ -2,8 +2,12 @@
 *
 * Windows w = 0..21 alternate A (even) and B (odd), each opened at te0 + w*25 ns by ilogate_seq.
 * The PMT pulses are 5 ns / 10 ns double exponentials launched one line delay (2 ns) before the clk
-* edge of their window plus 0.5 ns, the typical delay from the clk edge to the switch edge; about 84%
-* of a pulse's charge falls in its own window and the rest spills into the next one (the other path).
+* edge of their window, so that they reach the pins 3 ns after that edge: after the switch edge at
+* every corner (1.87 ns after the clk edge at ss_hot), as a beam clock phased to open the window
+* just before the crossing sets them. About 81% of a pulse's charge then falls in its own window and
+* the rest spills into the next one (the other path). (Launched 0.5 ns after the edge, every pulse
+* put its leading edge into the window before its own at ss_hot, and that window read its charge
+* as if its edge were 0.2 to 0.44 ns earlier, the pin-to-VG delay: doc/failures.md F21.)
 * Every window's charge is measured at the pins, the integral of i(vq_n) - i(vq_p) between the
 * switch edges of its S_int control line crossing avdd/2 (review R1, second review case 3).
 *
@@ -22,26 +26,26 @@
 * is beyond the range). vce_max_v is the largest collector-emitter voltage of the npn pairs.
 .include stimulus.inc
 .param vthr=0.1 vthr2=0.8 tth={te0 + 10*twin + 5n}
-.param tp={te0 + 0.5n - tline}
+.param tp={te0 + 3n - tline}
 .csparam vhalf={vdd/2}
 .csparam dhalf={dvdd/2}
 
-* Pulses (pC at the anode): windows 2:10/0.843, 5:3, 6:0.4, 7:6, 8:2.5, 9:0.2, 10:11.9, 11:4,
-* 13:11.9, 14:4, 15:11.9, 18:30, 21:11.9. exp(i1 i2 td1 tau1 td2 tau2) with td2 = td1 is
+* Pulses (pC at the anode): windows 2:10/0.81 = 12.4, 5:2.5, 6:0.3, 7:6, 8:2.5, 9:0.2, 10:12.4, 11:4,
+* 13:12.4, 14:4, 15:12.4, 18:30, 21:12.4. exp(i1 i2 td1 tau1 td2 tau2) with td2 = td1 is
 * (i2 - i1)(exp(-t/10n) - exp(-t/5n)), whose charge is (i2 - i1) * 5 ns.
-ip02 far_p vss exp(0 {11.9p/5n} {tp + 2*twin} 5n {tp + 2*twin} 10n)
-ip05 far_p vss exp(0 {3p/5n} {tp + 5*twin} 5n {tp + 5*twin} 10n)
-ip06 far_p vss exp(0 {0.4p/5n} {tp + 6*twin} 5n {tp + 6*twin} 10n)
+ip02 far_p vss exp(0 {12.4p/5n} {tp + 2*twin} 5n {tp + 2*twin} 10n)
+ip05 far_p vss exp(0 {2.5p/5n} {tp + 5*twin} 5n {tp + 5*twin} 10n)
+ip06 far_p vss exp(0 {0.3p/5n} {tp + 6*twin} 5n {tp + 6*twin} 10n)
 ip07 far_p vss exp(0 {6p/5n} {tp + 7*twin} 5n {tp + 7*twin} 10n)
 ip08 far_p vss exp(0 {2.5p/5n} {tp + 8*twin} 5n {tp + 8*twin} 10n)
 ip09 far_p vss exp(0 {0.2p/5n} {tp + 9*twin} 5n {tp + 9*twin} 10n)
-ip10 far_p vss exp(0 {11.9p/5n} {tp + 10*twin} 5n {tp + 10*twin} 10n)
+ip10 far_p vss exp(0 {12.4p/5n} {tp + 10*twin} 5n {tp + 10*twin} 10n)
 ip11 far_p vss exp(0 {4p/5n} {tp + 11*twin} 5n {tp + 11*twin} 10n)
-ip13 far_p vss exp(0 {11.9p/5n} {tp + 13*twin} 5n {tp + 13*twin} 10n)
+ip13 far_p vss exp(0 {12.4p/5n} {tp + 13*twin} 5n {tp + 13*twin} 10n)
 ip14 far_p vss exp(0 {4p/5n} {tp + 14*twin} 5n {tp + 14*twin} 10n)
-ip15 far_p vss exp(0 {11.9p/5n} {tp + 15*twin} 5n {tp + 15*twin} 10n)
+ip15 far_p vss exp(0 {12.4p/5n} {tp + 15*twin} 5n {tp + 15*twin} 10n)
 ip18 far_p vss exp(0 {30p/5n} {tp + 18*twin} 5n {tp + 18*twin} 10n)
-ip21 far_p vss exp(0 {11.9p/5n} {tp + 21*twin} 5n {tp + 21*twin} 10n)
+ip21 far_p vss exp(0 {12.4p/5n} {tp + 21*twin} 5n {tp + 21*twin} 10n)
 
 .control
 save i(vq_p) i(vq_n) v(clk) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c_sp) v(xdut.xcore.xcmp.e_sp) v(xdut.xcore.xcmp.c_sn) v(xdut.xcore.xcmp.e_sn) v(xdut.xcore.xcmp.c_tp) v(xdut.xcore.xcmp.e_tp) v(xdut.xcore.xcmp.c_tn) v(xdut.xcore.xcmp.e_tn) v(xdut.xcore.xcmp.c2a) v(xdut.xcore.xcmp.e2a) v(xdut.xcore.xcmp.c2b) v(xdut.xcore.xcmp.e2b) v(xdut.xcore.xinta.coln) v(xdut.xcore.xinta.colp) v(xdut.xcore.xinta.e) v(xdut.xcore.xintb.coln) v(xdut.xcore.xintb.colp) v(xdut.xcore.xintb.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)

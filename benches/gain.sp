@@ -1,13 +1,14 @@
 * gain: conversion gain of each path, held value less pedestal over the charge in the window (row conversion_gain)
 *
 * Windows 0 (A) and 1 (B) carry no pulse and give the pedestals. Windows 2 (A) and 3 (B) take a
-* 5 pC double-exponential pulse (5 ns / 10 ns) launched so that it reaches the pins 0.5 ns after
-* the clk edge of the window. The charge of a window is the integral of i(vq_n) - i(vq_p) at the
+* 5 pC double-exponential pulse (5 ns / 10 ns) launched so that it reaches the pins 3 ns after
+* the clk edge of the window, after the switch edge at every corner (1.87 ns after the clk edge at
+* ss_hot), so that no pulse puts its leading edge into the window before its own (doc/failures.md F21). The charge of a window is the integral of i(vq_n) - i(vq_p) at the
 * pins between the switch edges of that path's S_int line at avdd/2 (the part of the pulse that
 * arrives inside the window, review R1); window 3 also holds the spill of window 2's tail.
 * gain_uv_fc = (V_held - pedestal) / Q_window, V_held = V(out_p) - V(out_n) just before the strobe.
 .include stimulus.inc
-.param tp={te0 + 0.5n - tline}
+.param tp={te0 + 3n - tline}
 .csparam vhalf={vdd/2}
 ip2 far_p vss exp(0 {5p/5n} {tp + 2*twin} 5n {tp + 2*twin} 10n)
 ip3 far_p vss exp(0 {5p/5n} {tp + 3*twin} 5n {tp + 3*twin} 10n)

@@ -2,14 +2,17 @@
 *
 * Windows 0 (A) and 1 (B) carry no pulse and give the pedestals. Windows 2..15 alternate A and B
 * with double-exponential pulses (5 ns / 10 ns) in rising pairs, so that the spill of each tail
-* (about 16%) falls into a window of the other path with a charge of the same size. Each window's
+* (about 19%) falls into a window of the other path with a charge of the same size. Each window's
 * charge is the pin integral between its switch edges (review R1); its value is V_held less the
 * path's pedestal. For each path, g is the least-squares slope through the origin, and
 *   inl_ratio = max |V - gQ| / max(1% of gQ, 1 mV)    (row inl, within 1.0)
 *   inl_pct   = max |V - gQ| / (gQ) in %              (row inl_stretch)
 * over that path's 7 points, whose window charges run from about 0.1 to 10 pC.
 .include stimulus.inc
-.param tp={te0 + 0.5n - tline}
+* Pulses reach the pins 3 ns after their window's clk edge, after the switch edge at every corner
+* (1.87 ns after it at ss_hot): no pulse puts its leading edge into the window before its own
+* (doc/failures.md F21).
+.param tp={te0 + 3n - tline}
 .csparam vhalf={vdd/2}
 * Pulse charges (pC at the anode) of windows 2..15, A and B alike: 0.12 0.36 1.2 3 6 9 11.9.
 ip02 far_p vss exp(0 {0.12p/5n} {tp + 2*twin} 5n {tp + 2*twin} 10n)

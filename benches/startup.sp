@@ -5,18 +5,19 @@
 * Then the first A and B windows after release and six more are decided with a 1 pC threshold
 * (0.1 V). Pedestals come from windows 2 (A) and 3 (B), which carry no pulse of their own (window
 * 2 holds the spill of window 1's tail, which its measured charge includes). Pulses (pC at the
-* anode): windows 0:5, 1:2.5, 4:11.9, 7:11.9. A window is an error as in the channel bench
+* anode): windows 0:5, 1:2.5, 4:12.4, 7:12.4, each reaching the pins 3 ns after
+* its window's clk edge, after the switch edge at every corner (doc/failures.md F21). A window is an error as in the channel bench
 * (decision, path, held value within 20% or 5 mV of 100 uV/fC times its pin charge).
 * early_strobes counts strobes before A's first window closed (second review case 4: nothing may
 * be reported for B's window that never integrated); vce_max_v the largest V_CE of the npn pairs.
 .include stimulus.inc
 .param s0=0 tramp=1u tc0=1.05u vthr=0.1 vthr2=0.1
-.param tp={te0 + 0.5n - tline}
+.param tp={te0 + 3n - tline}
 .csparam vhalf={vdd/2}
 ip0 far_p vss exp(0 {5p/5n} {tp + 0*twin} 5n {tp + 0*twin} 10n)
 ip1 far_p vss exp(0 {2.5p/5n} {tp + 1*twin} 5n {tp + 1*twin} 10n)
-ip4 far_p vss exp(0 {11.9p/5n} {tp + 4*twin} 5n {tp + 4*twin} 10n)
-ip7 far_p vss exp(0 {11.9p/5n} {tp + 7*twin} 5n {tp + 7*twin} 10n)
+ip4 far_p vss exp(0 {12.4p/5n} {tp + 4*twin} 5n {tp + 4*twin} 10n)
+ip7 far_p vss exp(0 {12.4p/5n} {tp + 7*twin} 5n {tp + 7*twin} 10n)
 
 .control
 save i(vq_p) i(vq_n) v(hit) v(hit_win) v(vth_p) v(vth_n) v(thp_src) v(thn_src) v(xdut.xcore.sint_a) v(xdut.xcore.sint_b) v(xdut.xcore.sstb) v(xdut.xcore.a_p) v(xdut.xcore.a_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n) v(xdut.xcore.vrefin) v(xdut.xcore.xbias.c1) v(xdut.xcore.xcmp.c_sp) v(xdut.xcore.xcmp.e_sp) v(xdut.xcore.xcmp.c_sn) v(xdut.xcore.xcmp.e_sn) v(xdut.xcore.xcmp.c_tp) v(xdut.xcore.xcmp.e_tp) v(xdut.xcore.xcmp.c_tn) v(xdut.xcore.xcmp.e_tn) v(xdut.xcore.xcmp.c2a) v(xdut.xcore.xcmp.e2a) v(xdut.xcore.xcmp.c2b) v(xdut.xcore.xcmp.e2b) v(xdut.xcore.xinta.coln) v(xdut.xcore.xinta.colp) v(xdut.xcore.xinta.e) v(xdut.xcore.xintb.coln) v(xdut.xcore.xintb.colp) v(xdut.xcore.xintb.e) v(xdut.xcore.xpre.cn) v(xdut.xcore.xpre.cp) v(xdut.xcore.xpre.en1) v(xdut.xcore.xpre.ep1)

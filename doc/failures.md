@@ -365,6 +365,34 @@ named.
   close the row but moves the switch away from the line that defines the window edge; it is left
   to the architecture's owner.
 
+### Attempt 3 (2026-12-24): pulses after the switch edge at every corner; extracted view
+
+- Symptom: the channel, gain, linearity and startup benches launched each pulse to reach the pins
+  0.5 ns after its clk edge, "the typical delay" of an earlier cut; the switch edge now comes
+  0.81 (ff_cold) to 1.87 ns (ss_hot) after the clk edge, so at every corner each pulse put its
+  leading edge into the window before its own. Attempt 2 shows what that does: the window holding
+  a steep leading edge reads it as if its edge were 0.2 to 0.44 ns earlier (the pin-to-VG delay),
+  and the window without a pulse of its own that gives a path's pedestal (channel window 1, gain
+  and linearity window 1, startup window 3) is read with charge in it: the bench's B pedestal at
+  ss_hot was -5.89 mV (channel) and +2.4 mV (gain, extracted) where A's was about -1.1 mV.
+- Cause: a stale launch time in the benches, not a property that a row judges: the architecture's
+  windows take a pulse in its own window with its tail spilling into the next; a pulse split at the
+  window's leading edge turns a 0.2 ns delay into a gain error of the split charge.
+- Fix (benches): every pulse reaches the pins 3 ns after its window's clk edge, after the switch
+  edge at every corner, as in the residue bench (a beam clock phased to open the window just before
+  the crossing). About 81% of a pulse's charge then falls in its own window (84% before); the
+  channel bench's large pulses are 12.4 pC (10 pC in the window, was 11.9), window 5 takes 2.5 pC
+  (was 3) and window 6 0.3 pC (was 0.4), so that every window stays at least 25% from its
+  threshold at the nominal gain and at least 20 mV from it at each corner's gain; the startup
+  bench's large pulses are 12.4 pC; the linearity bench keeps its charges (its top windows still
+  hold about 11.4 pC with the spill).
+- Runs (signoff sim, extracted preamp and integrator, C_c 2.8 pF, 2026-12-24): channel at ss_hot
+  0 errors, 0 overrange errors, 0 windows within 5 mV of the threshold, window 17 0.191 pC
+  holding 17 mV; tt and ff_cold 0 and 0; gain at ss_hot 83.07 and 83.69 uV/fC; linearity at
+  ss_hot inl 0.53 of allowance, inl_stretch 0.59% (1.23% with the split pedestal windows).
+  Rows function and overrange_recovery met; the window's lead referred to the pins (0.2 to 0.44
+  ns) stays a property of the channel, for the datasheet.
+
 ## F22. The comparator's pairs leave forward-active range outside the decision
 
 - Symptom: linearity bench (signoff sim, 2026-12-23): vbc_max_v 0.449 V (tt), 0.357 (ss_hot), 0.433
@@ -442,3 +470,52 @@ named.
   latch), and SPARSE 1.3 had not finished it after 400 s; `rshunt=1e12` in the spice options
   (1 pA a volt from every node to ground) lets KLU converge in 2,162 iterations (dev runs of the
   stability deck's first operating point, 2026-12-23).
+
+## F27. The extracted blocks in every bench: one instance a finger, a stalled solver, a thin margin
+
+- Symptom: the first `signoff run signoff/ilogate.toml` with the drawn blocks' extracted netlists,
+  KLU and rshunt (2026-12-24, before the fixes below): at ss_cold the stability bench's operating
+  point with vrefin sourcing 1 mA failed (NaN, 'timestep too small' in the bias cell's xqa), and
+  the deck went on: its NaN test, evaluated on the empty plot that a failed op leaves, was not
+  true, so it would have read the previous plot's values; stability runs that converged took 10 to
+  12 minutes (2.5 on the schematic); the comparator bench, which holds no drawn block, had not
+  finished after 10 minutes at any corner.
+- Cause: Magic writes every finger of a transistor as an instance of its own: 376 MOS instances in
+  the integrator (46 drawn devices) and 492 in the preamp (4), each PSP instance with its own
+  internal nodes; every operating point from scratch then took about 2,000 Newton iterations
+  through gmin stepping (dev runs of the stability deck, 2026-12-24), and each of the stability
+  bench's 18 AC sweeps makes one. The comparator deck's transient stalls under KLU (not analysed
+  further: it runs under a minute with SPARSE).
+- Fix: ilogate/pex_netlist.py (`make pex`) writes each group of parallel fingers (same model,
+  gate, bulk, L and diffusion nets) as one device with ng = their count and the sums of W, AS, AD,
+  PS and PD, the reduction that LVS makes before it compares; every capacitor and net stays as
+  extracted, and selft=0 goes on every npn as before (F26). Run times with it (signoff sim,
+  extracted, 2026-12-24): gain at tt 55 s (136 s unmerged), residue at ss_hot 69 s, stability at
+  ss_cold 132 s with every operating point converged. The stability and noise decks now set opok
+  to 0 in the const plot before each op and stop unless the op's own vectors read a number. The
+  comparator deck selects SPARSE itself (tt: 42 s, trip error 0.52 mV as before).
+- The same first run read pm_integrate 60.07 deg at ff_cold on the extracted view (path B; A
+  61.7; tt 64.0 and 65.5), against 67.6 and 71.3 on the schematic: the layout's capacitance on the
+  FDA's nodes. Dev runs of that run's ff_cold stability deck with one device changed in the
+  extracted integrator: R_z 0.35 kohm 61.1 deg, R_z 0.39 kohm 58.7 deg (a larger R_z raises f_u
+  here), C_c 2.8 pF 66.3 deg (f_u 378 to 350 MHz). Fix: C_c 2.8 pF (43.5 um square) in the
+  schematic and the layout: `signoff run signoff/ilogate_integrator.toml` 0 DRC errors, LVS match,
+  block row met; pm_integrate 66.3 deg at ff_cold and 69.8 at tt; the gain at ss_hot is 83.42
+  uV/fC on the extracted view (84.15 with 2.5 pF, eps x 1.12), 1.2% inside the issue's 82.4.
+
+## F28. A held value moves while the other path takes a pulse
+
+- Symptom: the residue bench on the extracted view read 1.40 mV for B at ss_hot and 2.25 mV at
+  ff_cold (A 0.08 mV): B's pedestal read +0.31 mV in window 1 against -1.09 mV in window 5
+  (`signoff run`, 2026-12-24).
+- Cause: a dev run of that deck at ss_hot with both paths' outputs written every 0.2 ns: B's held
+  value is read at its strobe, one slot after window 1 closes, while A integrates window 2's 10 pC
+  pulse, and through that pulse B's held value reads -1.49, +0.82, -1.64, -1.00 and -1.12 mV at
+  2.5 ns steps, back to -1.05 mV after it. The preamp outputs swing by about 1 V with the pulse and
+  reach the holding integrator through its open S_int and S_a and the wiring beside them; the FDA
+  holding B settles the kick within about 5 ns.
+- Fix (bench): the residue bench reads every held value while the other path's window is quiet
+  (pulses in windows 3 and 4, residue in windows 5 and 6): 0.004 and 0.008 mV at ss_hot
+  (signoff sim, extracted, 2026-12-24). The kick itself stays a property of the channel: up to
+  about 1.6 mV (16 fC) on a held value strobed while the other path's 10 pC pulse is rising. The
+  channel bench's held values include it, within its 5 mV / 20% rule.
