@@ -27,11 +27,14 @@
 *   threshold-side cascodes into triode (dragging the threshold collectors, whose C_bc then pulled
 *   ~6 uA from the threshold pins) and saturated stage 2: 8.8 mV trip error at ss_hot. Now:
 *   - every pmos cascode gate sits on a fixed level above its own pair's tail (gp_*: p sides, gn_*:
-*     n sides, from a 5 uA rppd string into the tail, decoupled to it), so no collector follows the
-*     differential input: c_p ~ E + 1.2 V, c_n ~ E + 0.75 V (E the pair's emitter CM), which keeps
-*     V_BC <= 0.3 V where decisions are made (V_d = V_th in -0.2..1.1 V) and V_CE <= 1.5 V at any
-*     V_d, V_th at every corner. The p/n asymmetry of V_CE (Early) is the same in both pairs at the
-*     trip, so it cancels;
+*     n sides, from a 5 uA rppd string into the tail; the signal pair's decoupled to its tail, the
+*     threshold pair's to vss), so no collector follows the differential input: c_p ~ E + 1.2 V,
+*     c_n ~ E + 0.85 V (E the pair's emitter CM), which keeps V_BC <= 0.3 V where decisions are made
+*     (V_d = V_th in -0.2..1.1 V) and V_CE <= 1.5 V at any V_d, V_th at every corner in DC. The p/n
+*     asymmetry of V_CE (Early) is the same in both pairs at the trip, so it cancels. Not covered
+*     (doc/failures.md F22, F22b): the common-mode step of ~0.3 V that the integrator leaving reset
+*     puts on the mux output at each mux switch, which the fixed levels do not follow (signal pair
+*     n side V_BC ~0.45 V for ~0.1 ns at ff_cold);
 *   - anti-parallel Schottky diodes (kit schottky_nbl1) clamp o_a - o_b to ~ +-0.3 V: the cascodes
 *     stay saturated and stage 2 recovers from a bounded state; at the trip they carry nothing;
 *   - the stage-1 loads are narrow rppd (less capacitance on o), stage 2 runs at twice the current
@@ -61,7 +64,7 @@ xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos referen
 xrspb spb vss vss rppd w=1u l=20u ; as xrsb
 xmpd vbpd vbp avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (gate line closed through xmph); folds are 8.6x
 xmph vss vbpd vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
-xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20)
+xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20; 15u and 20u brought the startup V_CE under 1.5 V but gave comparator cases with a 0 above a 1 again, F22d)
 xmpr vgc2 vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the stage-2 cascode replica
 xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner, cascodes saturated up to c_p ~2.4 V at avdd 3.0 V
 xmpcn vbpc gl vss vss sg13_hv_nmos w=30u l=12u ng=3 ; 5 uA (half unit) into xmpc
@@ -135,9 +138,9 @@ xq2b5 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
 xq2b6 c2b o_b e2b vss npn13G2 Nx=1 selft=0 ; stage 2 b side
 xre2a e2a e2 vss rppd w=2u l=9u ; degeneration 1.17 k at 45 uA (g_m R 2): halves the C_be that o drives; matched to xre2b
 xre2b e2b e2 vss rppd w=2u l=9u ; matched to xre2a
-xmc2a pa vgc2 c2a vss sg13_hv_nmos w=10u l=0.45u ; cascode 45 uA (density of the 5 uA replica x 0.9), keeps c2a ~ o_a (V_BC ~ 0.1 V); matched to xmc2b
-xmc2b pb vgc2 c2b vss sg13_hv_nmos w=10u l=0.45u ; matched to xmc2a
-xmr2 vgc2 vgc2 r2 vss sg13_hv_nmos w=1u l=0.45u ; replica of the cascode at 5 uA (same density), source at ~c2
+xmc2a pa vgc2 c2a vss sg13_hv_nmos w=20u l=0.45u ; cascode 45 uA; 20u so that c2a drops < 0.15 V when one side takes all 90 uA (10u: 0.23 V, V_BC 0.41 V at ff_cold, F22b); matched to xmc2b
+xmc2b pb vgc2 c2b vss sg13_hv_nmos w=20u l=0.45u ; matched to xmc2a
+xmr2 vgc2 vgc2 r2 vss sg13_hv_nmos w=1u l=1.3u ; replica at 5 uA, 6x the density of xmc2a/b: its V_GS is ~0.2 V above theirs, so c2 ~ o CM + 0.1 V (V_BC -0.1 V balanced, <= 0.05 V with o clamped in DC; V_CE <= 1.3 V in DC, 1.49 V at most in the channel bench at ff_cold; F22b)
 xqr2 r2 r2 e2 vss npn13G2 Nx=1 selft=0 ; replica V_BE: r2 = e2 + V_BE ~ o CM - 80 mV
 xrca avdd pa vss rppd w=2u l=77u ; load 10 k: 0.45 V drop, gain 10k/(1.17k + 1/g_m) ~ 6, pole at pa twice as fast as 20 k; matched to xrcb
 xrcb avdd pb vss rppd w=2u l=77u ; matched to xrca
@@ -178,16 +181,16 @@ cw_dec dec vss 10f ; wire load estimate
 cw_strobe_b strobe_b vss 5f ; wire load estimate (unused line)
 xda1 o_a o_b vss schottky_nbl1 Nx=1 ; clamp o_a - o_b at ~ +0.3 V (32 uA): keeps the cascodes saturated and stage 2 recoverable after a 1.1 V mux step; 0 V across at the trip; matched to xda2
 xda2 o_b o_a vss schottky_nbl1 Nx=1 ; clamp at ~ -0.3 V; matched to xda1
-* --- collector levels: per pair a 5 uA string from the fold line into its tail, decoupled to the tail ---
+* --- collector levels: per pair a 5 uA string from the fold line into its tail; the signal pair's decoupled to its tail, the threshold pair's to vss ---
 xmis gp_s vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA (half the 26u reference) into the signal pair's level string; matched to xmit
-xr1s gp_s gn_s vss rppd w=1u l=477u ; 124 k: p-side cascode gate 0.62 V above the n side's (c_p - c_n ~0.45 V with the V_GS difference); matched to xr1t
-xr2s gn_s t_s vss rppd w=1u l=230u ; 60 k: n-side cascode gate 0.3 V above the tail, c_n ~ E + 0.75 V; matched to xr2t
+xr1s gp_s gn_s vss rppd w=1u l=385u ; 100 k: p-side cascode gate 0.5 V above the n side's, gp_s where it was (c_p at V_d = -0.2 stays <= 1.42 V above e_sp at ss_cold); matched to xr1t
+xr2s gn_s t_s vss rppd w=1u l=322u ; 84 k: n-side cascode gate 0.42 V above the tail, c_n ~ E + 0.85 V: 0.12 V more V_CE for the n side at V_d = 0 and -0.2 (ff_cold V_BC 0.32 -> 0.22), V_CE <= 1.47 V with the n side off at ss_cold (doc/failures.md F22b); matched to xr2t
 xcps gp_s t_s cap_cmim w=18u l=18u ; 0.49 pF: holds gp_s against the cascodes' C_gs/C_gd kicks (the string is 100 k); matched to xcpt
 xcns gn_s t_s cap_cmim w=18u l=18u ; 0.49 pF, as xcps; matched to xcnt
 xmit gp_t vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the threshold pair's string; matched to xmis
-xr1t gp_t gn_t vss rppd w=1u l=477u ; matched to xr1s
-xr2t gn_t t_t vss rppd w=1u l=230u ; matched to xr2s
-xcpt gp_t t_t cap_cmim w=18u l=18u ; matched to xcps
-xcnt gn_t t_t cap_cmim w=18u l=18u ; matched to xcns
+xr1t gp_t gn_t vss rppd w=1u l=385u ; matched to xr1s
+xr2t gn_t t_t vss rppd w=1u l=322u ; matched to xr2s
+xcpt gp_t vss cap_cmim w=18u l=18u ; 0.49 pF to vss, not to the tail: the threshold pair's tail is static, and a kick of o through the cascodes' C_gd (latch reset at the strobe's fall) then stays off t_t and the threshold bases (1.87 uA at a pin at ff_cold_wcs with it on t_t, F22b); size matched to xcps
+xcnt gn_t vss cap_cmim w=18u l=18u ; as xcpt; size matched to xcns
 xcpc vbpc avdd cap_cmim w=26u l=26u ; 1 pF: the fold-cascode gate line (5 uA, ~30 k) held against the collectors' kicks through C_gd
 .ends ilogate_comparator
