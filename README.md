@@ -85,6 +85,15 @@ run on their extracted netlists. Two-path rows give A then B.
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.916 (ss_hot) | extracted | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.1 | 300.5 (ss_hot) | extracted | met |
 
+Since that run the comparator was reworked (doc/failures.md F22b; `signoff sim` of single benches,
+schematic, 2026-12-24), and its rows read: trip_error 0.54 mV (tt), worst 2.76 mV (ss_hot), met at
+all four corners; threshold_current 0.32 uA (tt), worst 0.42 uA (ss_cold); decision_delay 1.24 ns
+(tt), worst 1.81 ns (ss_hot); vbc_op 0.049 V (tt), worst 0.140 V (ss_cold); vbc_pulses 0.334 V (tt),
+worst 0.466 V (ff_cold), pending; vce_startup 1.433 V (tt), worst 1.556 V (ss_cold), pending;
+vce_channel 1.389 V (tt), worst 1.486 V (ff_cold); function and overrange_recovery unchanged (0 at
+tt, ss_cold, ff_cold; 1 at ss_hot, F21). The table above keeps the clean-clone run's figures until
+the next one.
+
 The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml): zero DRC errors in
 the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator
 52,931 um2; the layout fault (one preamp pair unit on the other side's collector bus) is caught by

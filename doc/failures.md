@@ -365,3 +365,98 @@ named.
   latch), and SPARSE 1.3 had not finished it after 400 s; `rshunt=1e12` in the spice options
   (1 pA a volt from every node to ground) lets KLU converge in 2,162 iterations (dev runs of the
   stability deck's first operating point, 2026-12-23).
+
+## F22b. Comparator attempt 1: the n side's level, stage 2's collectors, the threshold levels' decoupling
+
+- Symptom (F22, and a look at the waveforms): a dev rerun of the linearity deck at ff_cold with the
+  comparator's inner nodes saved (2026-12-24) put the 0.565 V at the instant of every mux switch, not
+  after a large V_d: the integrator that leaves reset on that clock edge moves both of its outputs
+  up by ~0.29 V for ~0.15 ns while the mux still passes it, so m_p and m_n rise together (V_d stays
+  0) and the signal pair's n side, whose fixed collector sat at V_BC 0.21 V for V_d = 0, goes to
+  0.56 V (its collector also dips 60 mV as the pair's current rises before the tail follows). Every
+  window shows it (0.52 to 0.56 V). The 0.47 V on the p side comes from V_d = 1.35 V (held 1.29 V
+  and overshoot) with the p cascode near the end of its current; the 0.41 V in stage 2 from its
+  cascodes dropping 0.23 V when one side takes all 90 uA while o sits at the Schottky clamp.
+  DC sweeps of the comparator alone (2026-12-24) showed the n side at V_BC 0.32 V for V_d = -0.2 V at
+  ff_cold, the p side 0.34 V at V_d = 1.3 V, and V_CE up to 1.40 V (p side, V_d = -0.2 V, ss_cold):
+  the level pair sits 0.1 to 0.2 V lower at ff_cold than at ss_cold (pmos |V_GS| 0.83 against 0.95 V,
+  rppd bcs against wcs).
+  Startup at ss_cold: the bias lines are not settled 0.2 us after the ramp (vbp 0.1 V low, so the folds
+  run ~25% high and o with them; the cascodes go into triode and the collectors follow o).
+  Crossing ff_cold_wcs: the 1.87 uA comes at the strobe's falling edge (dev run of the comparator
+  deck there), a common-mode current out of both threshold pins; the likely path is the latch's reset
+  through stage 2 into o, the threshold cascodes' C_gd into their level nodes, which were decoupled
+  to the threshold pair's tail, and the tail through C_be into the threshold bases (with those
+  capacitors moved to vss the peak fell from 1.02 to 0.77 uA in dev runs with the other changes).
+- Changes (cells/ilogate_comparator.spice): n-side level 0.12 V higher for both pairs (xr2s/xr2t 230u
+  to 322u, xr1s/xr1t 477u to 385u, so the p-side level is unchanged); stage 2's cascodes 20u and a
+  replica at six times their density, which lifts c2 about 0.2 V (V_BC -0.1 V balanced, at most
+  0.05 V with o clamped, V_CE at most 1.3 V in DC); the threshold pair's level capacitors to vss
+  instead of its tail. Tried on the way and dropped: unequal fold currents for the p and n sides
+  (p 96, n 76 uA; a dev run at tt stopped with 'timestep too small', ss_hot had cases up to 4.3 mV and
+  a 99), and an emitter resistor under the stage-2 replica (the same lift; the crossing run stopped
+  with 'timestep too small' at xqr2).
+- Runs (signoff sim, schematic, 2026-12-24): comparator trip_err_mv 0.54 (tt), 0.54 (ss_cold), 2.76
+  (ss_hot), 1.50 (ff_cold), ith_max_ua 0.32, 0.42, 0.41, 0.33; the crossing ff_cold_wcs 0.51 mV and
+  0.77 uA. linearity vbc_max_v 0.334 (tt), 0.204 (ss_cold), 0.118 (ss_hot), 0.466 (ff_cold), inl as
+  before (0.28 of allowance at tt, 0.46 at ss_cold; inl_pct 0.30 % at tt). startup vce_max_v 1.433 (tt),
+  1.556 (ss_cold), 1.448 (ss_hot), 1.406 (ff_cold), 0 windows wrong. stability vbc_max_v 0.049
+  (tt), 0.140 (ss_cold), 0.062 (ss_hot), 0.105 (ff_cold), phase margins as before (67.6 deg and up).
+  channel: 0 windows wrong at tt, ss_cold and ff_cold, 1 at ss_hot (the tail window of F21, as
+  before); vce_max_v 1.389 (tt), 1.479 (ss_cold, signal pair n side; 1.39 before), 1.420 (ss_hot),
+  1.486 V (ff_cold, stage 2 b side): met, with less margin than before.
+- Status: trip_error met at every corner (the ss_cold case with a 0 above a 1 is gone) and the
+  crossing's comparator rows are met. vbc_pulses still missed at tt (0.334 V, n side at the mux switch)
+  and ff_cold (0.466 V p side at V_d 1.35 V, 0.456 V n side at the mux switch). vce_startup still
+  missed at ss_cold (1.556 V).
+
+## F22c. Comparator attempt 2: collector levels that follow the input common mode
+
+- Symptom: the ~0.3 V common-mode step of F22b, ~0.15 ns long, at every mux switch (integrator leaving
+  reset while the mux still reads it); the fixed levels of F18 do not follow it.
+- Tried (dev runs of the comparator bench's deck with a 0.3 V, 0.1/0.15 ns common-mode pulse added to
+  the path that the mux leaves, build/dev, not committed, 2026-12-24; the unchanged comparator there:
+  n side V_BC 0.52 V, trip error 3.5 mV with the pulse, 0.5 mV without, ff_cold):
+  - level nodes gp_s/gn_s decoupled to in_p and in_n (2 x 0.25 pF each) instead of the tail: without
+    the pulse, trip error 2.5 mV and 1.25 uA at a threshold pin (over the 1 uA row), ff_cold;
+  - the same and the tail coupled to in_p and in_n (2 x 0.25 pF): trip error 8.1 mV without the pulse
+    (likely the tail node, 8 k from the emitters, settling in ~7 ns with the added capacitance);
+  - level nodes and the signal collectors coupled to in_p and in_n (8 x 0.1 pF): n side V_BC 0.22 V
+    with the pulse, but trip errors of 5.5 mV and three cases with a 0 above a 1 without it: 0.2 pF
+    more on each collector slows the stage-1 path that the comment on xmgsp keeps at ~20 fF;
+  - 0.4 pF from each input to vss (a filter at m, before the bases): the run with the short pulse
+    stopped with 'timestep too small'; not pursued (it loads the integrators through the mux at
+    every switch). The first dev runs of this list held the pulse to the end of the run by mistake;
+    only their figures without the pulse are quoted here.
+  The first two variants were built on the cell before F22b (0.5 mV without the pulse), the third
+  on F22b's first version (0.5 to 1.5 mV without the pulse in F22b's runs).
+- Status: not adopted. A collector level that follows a 0.15 ns common-mode step must move its
+  collector's charge in that time, through the cascode (into o, as in F18) or through a coupling
+  capacitor (slowing stage 1). The step itself comes from the integrator's reset switches and the
+  sequencer's timing, outside this cell. Row vbc_pulses stays open with the figures of F22b
+  (0.334 V tt, 0.466 V ff_cold).
+
+## F22d. Comparator attempt 3: the bias lines after the supply ramp (vce_startup)
+
+- Symptom: startup bench at ss_cold (dev reruns with the comparator's nodes saved), 0.2 us after the
+  ramp: the tail gate line gl still 40 mV high (its bleed is ~2 uA into tens of pF of tail gates),
+  so the pmos reference's sink runs high and pulls the fold gate line vbp 0.1 V low; vbp comes back
+  only through its ~4 uA bleed (~15 pF). The folds, the level strings and o run high, the cascodes
+  go into triode, and the n-side collector sits at o (2.0 to 2.4 V): V_CE 1.556 V (F22b's cell)
+  when a pulse takes m_n low.
+- Tried (2026-12-24):
+  - vbp bleed 20u/7u (~8 uA): signoff sim startup ss_cold vce_max_v 1.455 V, 0 windows wrong; but
+    signoff sim comparator ff_cold gave no value ('timestep too small' at 927 ns), the crossing
+    ff_cold_wcs 1.04 uA at a threshold pin, and a dev run at ff_cold one case with a 0 above a 1
+    (the history effect of F20 again; in these runs vbp crept by ~2 mV per 30 ns inside a case,
+    likely the slow return of the helper loop after each case change);
+  - bleed 15u/7u: dev run at ff_cold_wcs, one case with a 0 above a 1;
+  - pull-ups that act only far from the operating point (dev runs of the startup deck at ss_cold,
+    F22b's cell plus these): an nmos 20u/1u from avdd to vbp gated by vbpd, with a pmos 4u/1u from
+    gl to vss gated by ibc: 1.578 V (vbp came back no faster; the nmos, its source near 1.7 V, is
+    likely held off by its body effect at V_GS 1.25 V); the pmos alone at 40u/1u: gl recovers
+    faster, but vbp and the level strings still lag, and the collectors sat higher: 1.705 V.
+- Status: not adopted; the cell keeps the 10u/7u bleed. vce_startup stays open at 1.556 V
+  (ss_cold); 1.433 (tt), 1.448 (ss_hot), 1.406 V (ff_cold) are met. To try: a vbp line that recovers
+  as fast as it falls without a larger standing helper current (a symmetric helper), or a start-up
+  circuit that holds the folds off until gl has settled.
