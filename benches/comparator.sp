@@ -130,7 +130,9 @@ let ith_dc_ua = max(abs(i(vmthp)), abs(i(vmthn)))*1e6
 echo "iq_ua = $&iq_ua"
 echo "ith_dc_ua = $&ith_dc_ua"
 save v(strobe) v(dec) v(vd) v(thp_s) v(thn_s) i(vmthp) i(vmthn)
-tran 0.2n $&tstop
+* Steps of at most 0.1 ns: with ngspice's own limit the reworked comparator stopped on "timestep
+* too small" at a threshold step (tt with rshunt, ff_cold without; doc/failures.md F27).
+tran 0.2n $&tstop 0 0.1n
 let vth = v(thp_s) - v(thn_s)
 let ithp = abs(i(vmthp))
 let ithn = abs(i(vmthn))

@@ -31,7 +31,7 @@ First round (R1 to R8)
        regulator (at most 10 ohm to 50 MHz at 3 mA, at most 1 mA quiescent).
      - benches/input_network.inc (pin ammeters vq_p, vq_n); gain, linearity, channel, startup
        benches measure charge that way; residue prints vrefin_dip_mv (own row vrefin_dip, at most
-       30 mV): 14.7 mV at tt, 16.4 mV at ss_hot, schematic, clean-clone CI run, 2026-12-24.
+       30 mV): 14.7 mV at tt, 16.4 mV at ss_hot, extracted, 2026-12-24.
    * - R2
      - At ff_cold vcm reaches 2.5 to 2.6 V and the mux outputs 3.2 V, outside a 1.2 to 2.4 V
        comparator range; an undegenerated comparator is fully steered by a 0.5 V threshold, so
@@ -54,9 +54,9 @@ First round (R1 to R8)
      - degrades margin (residue); over-range untested
      - Slew budgeted as 2 V_T omega_u; the channel bench records a 30 pC pulse and the windows
        after it.
-     - residue row (0.03 and 0.002 mV at tt, 0.16 mV at ff_cold); channel bench overrange_errors
-       (own row overrange_recovery): 0 at tt, ss_cold and ff_cold, 1 at ss_hot (a tail window,
-       doc/failures.md F21), open.
+     - residue row (0.019 and 0.052 mV at tt, at most 0.13 mV at ff_cold, extracted); channel
+       bench overrange_errors (own row overrange_recovery): 0 at every corner (doc/failures.md
+       F21).
    * - R5
      - From 0 V, in reset (VG = out), the input pair can stay off with the outputs held low: a
        second stable state; an off pair sees V_CE of about 2 V (kit limit 1.6 V).
@@ -65,8 +65,8 @@ First round (R1 to R8)
        current-mode CM loop); AC and noise decks check their operating point; no npn above
        1.5 V V_CE in any state.
      - startup row (from all nodes at 0 V, first A and B windows counted); vce_max_v in channel and
-       startup (own rows, at most 1.5 V; 1.39 V and 1.45 V at tt; 1.58 V in startup at ss_cold,
-       open, F22); V_BE checks of every pair in the stability and noise benches. The DC point now
+       startup (own rows, at most 1.5 V; 1.40 V and 1.41 V at tt; 1.53 V in startup at ss_cold,
+       open after three attempts, F22, F22d); V_BE checks of every pair in the stability and noise benches. The DC point now
        converges from scratch at every corner (F11, F13); only the startup bench starts from 0 V.
    * - R6
      - dec was to be sampled on the edge that drops strobe; a latch that precharges on that edge
@@ -145,9 +145,9 @@ Review of the first cut (C1 to C8)
 ----------------------------------
 
 The first cut was reviewed with its runs (the failing case of each finding is the review's). The
-figures in the last column are schematic figures of the runs named, 2026-12-23, unless marked
-extracted (the preamp and the integrator are drawn; the README's results table names the view of
-each row).
+figures in the last column come from `signoff run signoff/ilogate.toml`, 2026-12-24, with the drawn
+preamp and integrator extracted (the other blocks as schematics), unless marked otherwise; the
+README's results table names the view of each row.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +165,10 @@ each row).
      - Preamp cascode gate at vrefin + V_GS - 50 mV; FDA cascode gates at avdd; comparator
        collectors on fixed levels; selft=0 on the small npns (doc/failures.md F11, F13). `op` from
        scratch at every corner; every bench but startup starts from it.
-     - own row vbc_op (stability bench, every corner): 0.16 to 0.22 V, met; every pm_* row has a
-       value at ss_cold (pm_reset 109.2 deg there). own row vbc_pulses (linearity bench): the
-       comparator's pairs reach 0.36 to 0.56 V, open (F22); every other npn at most 0.16 V.
+     - own row vbc_op (stability bench, every corner): 0.05 to 0.14 V, met; every pm_* row has a
+       value at ss_cold (pm_reset 106.6 deg there). own row vbc_pulses (linearity bench): the
+       comparator's signal pair reaches 0.44 V at ff_cold (0.22 V at tt), open after three
+       attempts (F22, F22b to F22d); every other npn at most 0.16 V.
    * - C2
      - The comparator decided 10 pC windows (0.817 V) against 0.8 V as 0 at ss_hot; its resistive
        subtraction drew signal current from the threshold source.
@@ -175,51 +176,53 @@ each row).
      - Two identical degenerated npn pairs (signal, threshold) summed crosswise; stated threshold
        CM 1.70 to 1.85 V; the channel bench judges decisions against the held value it measured
        and lists those within 5 mV (doc/failures.md F18, F19, F20).
-     - comparator bench (benches/comparator.sp), own rows trip_error (0.5 mV at tt and ff_cold,
-       3.6 at ss_hot; at ss_cold one case decides a 0 0.5 mV above a 1 and reads 99, open),
-       threshold_current (at most 0.93 uA), decision_delay (at most 1.82 ns),
-       decision_hold (0), every corner; channel bench near_threshold. Crossing ff_cold_wcs: open
-       (doc/crossings.md).
+     - comparator bench (benches/comparator.sp, `signoff sim` at each corner, 2026-12-24), own
+       rows trip_error (1.5 mV at tt, at most 3.5 mV at ff_cold), threshold_current (at most 0.42
+       uA), decision_delay (at most 1.91 ns), decision_hold (0), every corner, met after the rework
+       of F22b; channel bench near_threshold (0 windows at every corner). Crossing ff_cold_wcs:
+       doc/crossings.md.
    * - C3
      - Gain 80.8 uV/fC at ss_hot (77 to 79 on sub-pC windows), 113.8 at ff_cold.
      - blocks function at ss_hot; conversion_gain extracted
      - Term-by-term breakdown (doc/gain.md); Kelvin sense takes S_int's R_on out, constant-g_m FDA
        keeps eps flat; the preamp's A_i spread (-4.2 / +4.0%) is the price of the vcm window (F12).
-     - conversion_gain at every corner: 84.42 (ss_hot) to 113.64 uV/fC (ff_cold), inside 82.4 to
-       116.4; one sub-pC window at ss_hot 0.13 mV outside its allowance: it holds the leading
-       edge of the next pulse, which the integrator's window, 0.2 ns early at the pins, gives to
-       the next window (F21, open).
+     - conversion_gain at every corner, extracted: 83.07 (ss_hot) to 112.4 uV/fC (ff_cold),
+       inside 82.4 to 116.4 (doc/gain.md); function 0 windows at every corner since the benches'
+       pulses reach the pins after the switch edge (F21, attempt 3).
    * - C4
      - Reset-state phase margin 45.4 deg at ff_cold; no value at ss_cold.
      - blocks pm_reset
      - S_x across the first stage's outputs in reset (reset loop gain about 8 dB), C_c kept for the
        integrating f_u (F16).
-     - pm_reset at every corner: 101.2 (ss_hot) to 142.9 deg (ff_cold), met.
+     - pm_reset at every corner, extracted: 98.3 (ss_hot) to 141.7 deg (ff_cold), met;
+       pm_integrate at least 66.3 deg (ff_cold) with C_c 2.8 pF (F27).
    * - C5
      - After 30 pC, A's next window held 0.35 V for 0.04 V of charge; V_CE 1.57 V at ff_cold.
      - a 3x over-range pulse costs the next crossing
      - S_rst, S_eq and S_x in reset: no slewing (F4, F16).
-     - own rows overrange_recovery (0 windows at every corner since the faster level-up, F21) and
-       vce_channel (1.29 to 1.39 V, met), channel bench.
+     - own rows overrange_recovery (0 windows at every corner) and vce_channel (1.40 to 1.48 V,
+       met), channel bench, extracted.
    * - C6
      - Pedestal A - B 11.4 mV sigma over 30 samples; FDA loads as large as the npn pair.
      - pedestal_mismatch may fail extracted
      - 32 + 32 npn pair in the FDA, loads sized with it (integrator rework).
-     - pedestal_mismatch, 30 fixed-seed samples, tt: 7.57 mV sigma (schematic), met.
+     - pedestal_mismatch, 30 fixed-seed samples, tt: 7.58 mV sigma (extracted preamp and
+       integrator), met.
    * - C7
      - CI 37 min 47 s; a minute of each transient was settling from 0 V.
      - CI over its aim
      - DC point (C1); reltol 1e-3; only startup starts from 0 V; pedestal bench on ilogate_core
-       (F14).
-     - README, bench CPU table and CI time.
+       (F14); the extracted blocks with each transistor's fingers merged, KLU (F27).
+     - README, bench CPU table and CI time (extracted views).
    * - C8
      - The window edge lags the clk edge by 0.5 ns (tt) to 2.05 ns (ss_hot).
      - degrades the function for users
      - A datasheet figure, equal for int_a and int_b; sizing of the level-up tried, no gain on both
        edges.
-     - channel bench window_delay_ns (A then B): 1.16 to 1.17 ns (tt), 1.85 to 1.87 (ss_hot), 1.76
-       to 1.78 (ss_cold), 0.80 to 0.81 (ff_cold), A and B within 22 ps, after the level-up's latch
-       was made faster (F21); the datasheet is pending.
+     - channel bench window_delay_ns (A then B), extracted: 1.13 to 1.14 ns (tt), 1.81 to 1.83
+       (ss_hot), 1.74 to 1.75 (ss_cold), 0.78 to 0.79 (ff_cold), A and B within 20 ps, after the
+       level-up's latch was made faster (F21); the benches' pulses reach the pins 3 ns after the
+       clk edge; the datasheet is pending.
 
 Review of the revised plan (V1 to V5)
 -------------------------------------
@@ -239,13 +242,14 @@ Review of the revised plan (V1 to V5)
      - degrades margin
      - V_BC at most 0.3 V through the 5/10 ns pulses up to 10 pC.
      - own row vbc_pulses (linearity bench): preamp pair at most 0.10 V, FDA pairs at most 0.10 V,
-       vrefin follower at most 0.16 V; the comparator's pairs 0.36 to 0.56 V, open (F22).
+       vrefin follower at most 0.16 V; the comparator's signal pair up to 0.44 V (ff_cold), open
+       after three attempts (F22, F22b to F22d).
    * - V2
      - No single high-impedance pair covers a 1.1 V threshold at a CM of 1.5 V over the range.
      - blocks the trip-point row at ss_cold
      - Stated threshold CM 1.70 to 1.85 V; two identical degenerated npn pairs.
-     - trip_error at both CM ends, every corner: at most 3.6 mV (ss_hot) where every case has one
-       trip point; at ss_cold one case reads 99 (signoff/pending).
+     - trip_error at both CM ends, every corner: at most 3.5 mV (ff_cold), every case with one
+       trip point (comparator bench, 2026-12-24).
    * - V3
      - Buying reset margin with C_c would cut the integrating f_u and the gain at ss_hot.
      - blocks conversion_gain at ss_hot
@@ -255,7 +259,7 @@ Review of the revised plan (V1 to V5)
      - The 16-instance FDA pair alone gave 7.1 mV sigma between paths.
      - degrades margin
      - 32 instances a side.
-     - pedestal_mismatch: 7.57 mV sigma over 30 samples at tt.
+     - pedestal_mismatch: 7.58 mV sigma over 30 samples at tt (extracted preamp and integrator).
    * - V5
      - Settling took about a minute of each run; the pedestal row's 30 runs carried the
        sequencer's 350 transistors.

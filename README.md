@@ -40,72 +40,73 @@ A's first window has closed.
 
 ## Results
 
-From `signoff run` on every configuration in signoff/ in .ci/run on a clean clone of this
-repository, 2026-12-24 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
-ff_cold of the locked limits). The channel's configuration ended SIGNOFF OPEN (every failure stands
-on signoff/pending; the planted circuit fault was caught), the two drawn blocks' configurations
-SIGNOFF PASS (the preamp's layout fault caught by LVS). The channel's rows
-simulate the schematics of every block (the drawn preamp's and integrator's extracted netlists wait
-on CPU time: doc/failures.md F25, signoff/pending extracted_views); the two drawn blocks' own rows
-run on their extracted netlists. Two-path rows give A then B.
+From `signoff run signoff/ilogate.toml` on this commit's circuits, 2026-12-24 (typical corner tt:
+3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and ff_cold of the locked limits); the
+comparator's four rows from `signoff sim` of its bench at each corner after its steps were limited
+to 0.1 ns (doc/failures.md F27), the same day. The channel's configuration ends SIGNOFF OPEN (every
+failure stands on signoff/pending; the planted circuit fault is caught), the two drawn blocks'
+configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench
+simulates the drawn preamp's and integrator's extracted netlists (`make pex`: signoff's
+extraction with selft=0 put back and each transistor's parallel fingers written as one device,
+doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as schematics:
+"extracted" below. The comparator bench holds no drawn block. Two-path rows give A then B.
 
 | Row | Limit | Typical (tt) | Worst over corners | View | Status |
 |---|---|---|---|---|---|
-| function_tt (channel errors) | 0 windows | 0 of 18 | tt only | schematic | met |
-| function | 0 windows | 0 | 1 (ss_hot, 0.13 mV outside, F21) | schematic | pending |
-| conversion_gain | 80 to 120 uV/fC | 97.52, 97.98 | 84.45 (ss_hot), 113.66 (ff_cold) | schematic | met |
-| inl | 1.0 of allowance | 0.27, 0.28 | 0.46 (ss_cold) | schematic | met |
-| inl_stretch (stretch) | 0.5 % | 0.30, 0.28 % | 1.26 % (ss_hot) | schematic | printed, missed |
-| noise (estimate) | 6 fC | 4.89 fC | tt only | schematic | met |
-| noise_stretch (stretch) | 4 fC | 4.89 fC | tt only | schematic | printed, missed |
-| residue | 3 mV | 0.033, 0.002 mV | 0.16 mV (ff_cold) | schematic | met |
-| pedestal_mismatch | 12 mV sigma | 7.57 mV (30 samples) | tt only | schematic | met |
-| pm_integrate | 60 deg | 73.1, 71.3 | 67.6 (ff_cold) | schematic | met |
-| pm_reset | 60 deg | 118.3, 117.9 | 101.2 (ss_hot) | schematic | met |
-| pm_common_mode | 60 deg | 72.3, 72.1 | 69.4 (ff_cold) | schematic | met |
-| supply_current | 12 mA | 10.56 mA | tt only | schematic | met |
-| startup | 0 windows | 0 | 0 (all four) | schematic | met |
+| function_tt (channel errors) | 0 windows | 0 of 18 | tt only | extracted | met |
+| function | 0 windows | 0 | 0 (all four) | extracted | met |
+| conversion_gain | 80 to 120 uV/fC | 96.20, 96.83 | 83.07 (ss_hot), 112.4 (ff_cold) | extracted | met |
+| inl | 1.0 of allowance | 0.30, 0.56 | 0.84 (ss_cold) | extracted | met |
+| inl_stretch (stretch) | 0.5 % | 0.36, 0.60 % | 0.89 % (ss_cold) | extracted | printed, missed |
+| noise (estimate) | 6 fC | 4.98 fC | tt only | extracted | met |
+| noise_stretch (stretch) | 4 fC | 4.98 fC | tt only | extracted | printed, missed |
+| residue | 3 mV | 0.019, 0.052 mV | 0.13 mV (ff_cold) | extracted | met |
+| pedestal_mismatch | 12 mV sigma | 7.58 mV (30 samples) | tt only | extracted | met |
+| pm_integrate | 60 deg | 71.3, 69.8 | 66.3 (ff_cold) | extracted | met |
+| pm_reset | 60 deg | 116.0, 115.7 | 98.3 (ss_hot) | extracted | met |
+| pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | met |
+| supply_current | 12 mA | 10.57 mA | tt only | extracted | met |
+| startup | 0 windows | 0 | 0 (all four) | extracted | met |
 | model_agreement | 3 % | not built | - | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | - | pending |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 | not built | - | - | pending |
-| own: overrange_recovery | 0 windows | 0 | 0 | schematic | met |
-| own: vce_channel | 1.5 V | 1.39 V | 1.39 V (ss_cold) | schematic | met |
-| own: vce_startup | 1.5 V | 1.45 V | 1.58 V (ss_cold, F22) | schematic | pending |
-| own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | schematic | met |
-| own: residue_charge | 9.9 pC | 10.0 pC | 9.996 pC (ff_cold) | schematic | met |
-| own: startup_early_strobes | 0 | 0 | 0 (all four) | schematic | met |
-| own: pm_vrefin | 60 deg | 71.1 | 68.5 (ff_cold) | schematic | met |
-| own: rppd_noise | 0.9 to 1.1 | 1.00 | tt only | schematic | met |
-| own: vbc_op | 0.3 V | 0.16 V | 0.22 V (ff_cold) | schematic | met |
-| own: vbc_pulses | 0.3 V | 0.45 V | 0.56 V (ff_cold, F22) | schematic | pending |
-| own: trip_error | 5 mV | 0.52 mV | 3.61 mV (ss_hot); 99 at ss_cold (one case, F20) | schematic | pending |
-| own: threshold_current | 1 uA | 0.55 uA | 0.92 uA (ss_cold) | schematic | met |
-| own: decision_delay | 3 ns | 1.19 ns | 1.82 ns (ss_hot) | schematic | met |
+| own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
+| own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
+| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold, F22d) | extracted | pending |
+| own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | extracted | met |
+| own: residue_charge | 9.9 pC | 10.0 pC | 9.997 pC (ff_cold) | extracted | met |
+| own: startup_early_strobes | 0 | 0 | 0 (all four) | extracted | met |
+| own: pm_vrefin | 60 deg | 71.1 | 68.5 (ff_cold) | extracted | met |
+| own: rppd_noise | 0.9 to 1.1 | 1.00 | tt only | extracted | met |
+| own: vbc_op | 0.3 V | 0.05 V | 0.14 V (ss_cold) | extracted | met |
+| own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold, F22c) | extracted | pending |
+| own: trip_error | 5 mV | 1.50 mV | 3.50 mV (ff_cold) | schematic | met |
+| own: threshold_current | 1 uA | 0.32 uA | 0.42 uA (ss_cold) | schematic | met |
+| own: decision_delay | 3 ns | 1.24 ns | 1.91 ns (ss_hot) | schematic | met |
 | own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
-| preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.916 (ss_hot) | extracted | met |
-| integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.1 | 300.5 (ss_hot) | extracted | met |
+| preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | met |
+| integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | met |
 
-Since that run the comparator was reworked (doc/failures.md F22b; `signoff sim` of single benches,
-schematic, 2026-12-24), and its rows read: trip_error 0.54 mV (tt), worst 2.76 mV (ss_hot), met at
-all four corners; threshold_current 0.32 uA (tt), worst 0.42 uA (ss_cold); decision_delay 1.24 ns
-(tt), worst 1.81 ns (ss_hot); vbc_op 0.049 V (tt), worst 0.140 V (ss_cold); vbc_pulses 0.334 V (tt),
-worst 0.466 V (ff_cold), pending; vce_startup 1.433 V (tt), worst 1.556 V (ss_cold), pending;
-vce_channel 1.389 V (tt), worst 1.486 V (ff_cold); function and overrange_recovery unchanged (0 at
-tt, ss_cold, ff_cold; 1 at ss_hot, F21). The table above keeps the clean-clone run's figures until
-the next one.
+vbc_pulses and vce_startup stay open after three recorded attempts each (doc/failures.md F22,
+F22b to F22d): the comparator pairs' fixed collector levels cannot follow the ~0.3 V common-mode
+step that an integrator leaving reset puts on the mux output, and at ss_cold the bias lines are
+still settling 0.2 us after the supply ramp.
 
 The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml): zero DRC errors in
 the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator
-52,931 um2; the layout fault (one preamp pair unit on the other side's collector bus) is caught by
-LVS, and the channel's circuit fault (B's reset on A's lines) by function_tt. The gain term by
-term is in doc/gain.md, the crossing corners in doc/crossings.md (run outside CI). The channel
-bench's clk-to-window delay (review C8): 1.16 to 1.17 ns at tt, 1.85 to 1.87 ns at ss_hot, 1.76 to
-1.78 ns at ss_cold, 0.80 to 0.81 ns at ff_cold, A and B within 22 ps (schematic, signoff sim,
-2026-12-24, after the faster level-up of doc/failures.md F21).
+53,359 um2 (`signoff run`, 2026-12-24); the layout fault (one preamp pair unit on the other side's
+collector bus) is caught by LVS, and the channel's circuit fault (B's reset on A's lines) by
+function_tt. The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
+outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 ns at tt, 1.81 to
+1.83 ns at ss_hot, 1.74 to 1.75 ns at ss_cold, 0.78 to 0.79 ns at ff_cold, A and B within 20 ps
+(extracted, the `signoff run` above). Referred to the pins, the integrator's window leads the
+switch control's mid-swing by 0.2 to 0.44 ns (the pin-to-VG delay, doc/failures.md F21), and a
+held value moves by up to about 1.6 mV while the other path's 10 pC pulse rises (F28).
 The pedestal bench drives ilogate_core from 1.2 V sources (review V5); on the whole channel with
-the same 30 seeds it reads 7.58 mV sigma against 7.57, each sample within 0.12 mV (`make
-pedestal-channel`, 2026-12-24). signoff/pending lists every row and part that is not met or not
-built, with its reason; CI prints it. The design failures met on the way are in doc/failures.md.
+the same 30 seeds it read 7.58 mV sigma against 7.57, each sample within 0.12 mV (`make
+pedestal-channel`, schematic views, 2026-12-24). signoff/pending lists every row and part that is
+not met or not built, with its reason; CI prints it. The design failures met on the way are in
+doc/failures.md.
 
 ## Commands
 
@@ -129,25 +130,27 @@ Outside CI:
 
 ## Bench CPU time
 
-One ngspice thread a run, schematic views, SPARSE 1.3, reltol 1e-3, on this machine
-(`signoff sim BENCH --corner C`, 2026-12-23, wall time of one run with four to eight runs sharing the
-eight cores). Every bench but startup starts from the channel's DC operating point.
+One ngspice thread a run, the drawn blocks extracted (fingers merged, F27), KLU with rshunt 1e12
+(the comparator and noise decks select SPARSE 1.3), reltol 1e-3, on this machine: wall time of one
+run of the `signoff run signoff/ilogate.toml` of the results above, with up to eight runs sharing
+the eight cores (comparator: `signoff sim`, four runs at once), 2026-12-24. Every bench but startup
+starts from the channel's DC operating point.
 
 | Bench | Simulated | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| channel | 22 windows (about 0.6 us) | 6 min 46 s | 5 min 25 s | 7 min 35 s | 6 min 31 s |
-| startup | 1 us ramp, then 250 ns | 4 min 29 s | 4 min 12 s | 4 min 32 s | 4 min 53 s |
-| linearity | 431 ns | 5 min 34 s | 4 min 8 s | 4 min 55 s | 4 min 39 s |
-| residue | 181 ns | 2 min 8 s | 2 min 3 s | 2 min 21 s | 2 min 0 s |
-| gain | 131 ns | 1 min 19 s | 1 min 5 s | 1 min 39 s | 1 min 16 s |
-| stability | 7 operating points, 18 AC sweeps | 1 min 25 s | 1 min 43 s | 2 min 32 s | 1 min 45 s |
-| comparator | 12 cases, 1.5 us | 56 s | 55 s | 54 s | 48 s |
-| pedestal (30 samples, 8 cores) | 131 ns each | 3 min 9 s | tt only | | |
-| supply | 125 ns | 1 min 15 s | tt only | | |
-| noise (command) | operating points, .noise | 20 s | tt only | | |
+| channel | 22 windows (about 0.6 us) | 5 min 43 s | 5 min 26 s | 6 min 4 s | 5 min 58 s |
+| startup | 1 us ramp, then 250 ns | 4 min 1 s | 4 min 7 s | 4 min 16 s | 4 min 6 s |
+| linearity | 431 ns | 4 min 11 s | 3 min 51 s | 4 min 22 s | 4 min 15 s |
+| residue | 225 ns | 1 min 59 s | 1 min 57 s | 2 min 14 s | 2 min 4 s |
+| gain | 131 ns | 1 min 24 s | 1 min 16 s | 1 min 19 s | 1 min 24 s |
+| stability | 7 operating points, 18 AC sweeps | 3 min 59 s | 3 min 37 s | 3 min 46 s | 3 min 22 s |
+| comparator | 12 cases, 1.5 us | 1 min 9 s | 1 min 9 s | 1 min 19 s | 1 min 20 s |
+| pedestal (30 samples) | 131 ns each | 26 to 40 s a sample | tt only | | |
+| supply | 125 ns | 1 min 20 s | tt only | | |
+| noise (command) | operating points, .noise | 28 s | tt only | | |
 
-With the drawn blocks' extracted netlists in place of their schematics, each run took three to six
-times longer (doc/failures.md F25).
+With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
+took three to six times longer (doc/failures.md F25, F27).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their faults, the
 pending list) took 16 min 35 s on 8 cores on a clean clone with an empty HOME (2026-12-24), and

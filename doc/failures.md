@@ -598,6 +598,12 @@ named.
   block row met; pm_integrate 66.3 deg at ff_cold and 69.8 at tt; the gain at ss_hot is 83.42
   uV/fC on the extracted view (84.15 with 2.5 pF, eps x 1.12), 1.2% inside the issue's 82.4.
 
+- After the comparator's rework (F22b) met the faster level-up (F21), the comparator bench stopped
+  at tt on "timestep too small" at the 1.70-to-1.85 V threshold step (xqsp1, `signoff run`,
+  2026-12-24); without rshunt it ran at tt and stopped at ff_cold instead (xqtp1); with the
+  earlier level-up it ran. Dev runs of both failing decks passed with any of reltol 5e-4, gmin
+  1e-11 or a 0.1 ns largest step; the deck now takes steps of at most 0.1 ns.
+
 ## F28. A held value moves while the other path takes a pulse
 
 - Symptom: the residue bench on the extracted view read 1.40 mV for B at ss_hot and 2.25 mV at

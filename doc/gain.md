@@ -52,3 +52,22 @@ next pulse reads low, since the integrator's window referred to the pins closes 
 control line's edge (61 uV/fC on 150 fC of leading edge at ss_hot, dev run): doc/failures.md F21.
 After the faster level-up (F21, attempt 2) the gain bench reads 84.45 / 84.70 (ss_hot), 97.52 /
 97.98 (tt), 91.08 / 91.32 (ss_cold) and 113.12 / 113.66 uV/fC (ff_cold), 2026-12-24.
+
+Extracted view (2026-12-24, `signoff run signoff/ilogate.toml`, the drawn preamp and integrator
+extracted, fingers merged, C_c 2.8 pF: doc/failures.md F27; the gain bench's pulses reach the pins
+3 ns after the clk edge, after the switch edge at every corner: F21, attempt 3), A and B:
+
+| Corner | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Channel gain (gain bench), uV/fC | 83.07, 83.69 | 96.20, 96.83 | 89.70, 90.32 | 111.8, 112.4 |
+| Ratio to tt (lower path) | 0.864 | 1 | 0.932 | 1.162 |
+| Integrator with C_f taken out (block bench, extracted), uV/fC | 300.39 | 331.03 | 301.08 | 367.97 |
+| Preamp A_i (block bench, extracted) | 0.915 | 0.945 | 0.993 | 0.969 |
+
+Against the schematic figures above the channel reads 1.3% lower at tt and 1.6% lower at ss_hot.
+Three changes came together and were not separated by runs: the extracted blocks (the integrator
+block alone reads 0.3% lower extracted), C_c 2.8 pF for the extracted integrate-state margin (eps
+x 1.12, about -0.5% by the sensitivity above; the ss_hot gain bench read 84.15 extracted with 2.5
+pF and 83.42 with 2.8 pF before the pulse timing moved) and the gain bench's later pulses. The
+lowest, 83.07 uV/fC at ss_hot, stays 0.8% above the 82.4 of the 3% margin; the highest, 112.4 at
+ff_cold, 3.4% under 116.4.
