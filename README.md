@@ -125,6 +125,7 @@ Outside CI:
 
     make layout            # build/gds/ilogate_preamp.gds and ilogate_integrator.gds (layout/*.py)
     make layout-png        # rewrites doc/layout_ilogate_preamp.png and doc/layout_ilogate_integrator.png
+    make pex               # build/pex/*.spice: the drawn blocks' extracted netlists as the benches use them
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
 

@@ -5,8 +5,10 @@ at the crossings that the ranges allow and the four locked corners do not cover.
 cold crossing is the locked ss_cold. Run with `make crossings` (configuration
 signoff/crossings/ilogate_crossings.toml, outside CI): the comparator bench (mux, comparator,
 level-ups), the stability bench (bias, preamp, both integrators, in integrate and reset) and the
-gain bench (the whole channel). Schematic views of every block, ngspice-45, 2026-12-23; every
-figure below is from that one run, failures included.
+gain bench (the whole channel). Every figure in the first table is from one run of `make crossings`,
+2026-12-24, with the drawn preamp and integrator extracted (fingers merged, doc/failures.md F27),
+the reworked comparator (F22b) and the faster level-up (F21); the first run (schematic views,
+2026-12-23) and its failures follow it.
 
 | Corner | Process, avdd, T | rppd, cap_cmim, hbt |
 |---|---|---|
@@ -17,35 +19,45 @@ figure below is from that one run, failures included.
 
 | Row | Limit | ff_hot_lowv | ss_hot_bcs | ff_cold_wcs | ss_hot_rbcs_cwcs |
 |---|---|---|---|---|---|
+| conversion_gain (A, B) | 80 to 120 uV/fC | 102.4, 103.0 | 99.8, 100.5 | 91.4, 92.1 | 81.8, 82.3 |
+| pm_integrate (A, B) | 60 deg | 69.7, 68.3 | 67.4, 66.2 | 77.2, 75.7 | 73.4, 72.3 |
+| pm_reset (lower) | 60 deg | 105.7 | 88.9 | 180 (no 0 dB crossing) | 93.2 |
+| pm_common_mode (lower) | 60 deg | 70.3 | 70.7 | 74.0 | 73.2 |
+| pm_vrefin | 60 deg | 67.0 | 69.1 | 70.3 | 72.6 |
+| vbc_op | 0.3 V | 0.063 | 0.067 | 0.143 | 0.067 |
+| trip_error | 5 mV | 2.50 | 3.52 | 0.50 | 2.53 |
+| threshold_current | 1 uA | 0.27 | 0.46 | 0.79 | 0.45 |
+| decision_delay | 3 ns | 1.62 | 1.92 | 0.91 | 1.92 |
+| decision_hold | 0 | 0 | 0 | 0 | 0 |
+
+Every row is met at every crossing. The stability bench's operating point at ff_cold_wcs, which
+had not converged in the first run, converges on the extracted netlists with KLU (F26, F27). The
+lowest gain, 81.8 uV/fC at ss_hot_rbcs_cwcs (A), is 2.2% inside the lower limit and 0.7% under the
+82.4 that review C3 asks of the four locked corners (83.07 at ss_hot there): the corner that
+architecture section 5 names as the gain's lowest, with C_f at wcs and rppd at bcs.
+
+## First run (schematic views, 2026-12-23)
+
+| Row | Limit | ff_hot_lowv | ss_hot_bcs | ff_cold_wcs | ss_hot_rbcs_cwcs |
+|---|---|---|---|---|---|
 | conversion_gain (A, B) | 80 to 120 uV/fC | 103.9, 104.3 | 101.4, 101.7 | 92.5, 93.0 | 83.1, 83.3 |
 | pm_integrate | 60 deg | 69.7 | 67.1 | **no value** | 73.4 |
 | pm_reset | 60 deg | 108.3 | 92.1 | **no value** | 96.1 |
 | pm_common_mode | 60 deg | 68.7 | 69.0 | **no value** | 71.6 |
 | pm_vrefin | 60 deg | 67.0 | 69.1 | **no value** | 72.6 |
 | vbc_op | 0.3 V | 0.154 | 0.118 | **no value** | 0.118 |
-| trip_error | 5 mV | 2.40 | 2.80 | **99 (missed)**; 0.51 after F22b | 2.80 |
-| threshold_current | 1 uA | 0.38 | 0.47 | **1.87 (missed)**; 0.77 after F22b | 0.46 |
-| decision_delay | 3 ns | 1.52 | 1.84 | 0.92; 0.90 after F22b | 1.83 |
+| trip_error | 5 mV | 2.40 | 2.80 | **99 (missed)** | 2.80 |
+| threshold_current | 1 uA | 0.38 | 0.47 | **1.87 (missed)** | 0.46 |
+| decision_delay | 3 ns | 1.52 | 1.84 | 0.92 | 1.83 |
 | decision_hold | 0 | 0 | 0 | 0 | 0 |
 
 Failure at ff_cold_wcs (fast transistors at -20 C and 3.6 V with high rppd and cap_cmim): at the
-low end of the stated threshold CM (1.70 V) the comparator's trip point is 8.1 mV off for a 1.1 V
-threshold and 4.5 mV for 0.5 V, and three cases decide a 0 above a 1 (0.8, 0.1 and, at the high CM,
-0.5 V); up to 1.87 uA flows at a threshold pin. At the high end (1.85 V) every case is within
-0.5 mV.
-
-Rerun after the comparator's rework (doc/failures.md F22b): `signoff sim
-signoff/crossings/ilogate_crossings.toml comparator --corner ff_cold_wcs`, schematic, 2026-12-24:
-trip error 0.51 mV (every case within it, none with a 0 above a 1), 0.77 uA at a threshold pin (its
-peak at the strobe's falling edge), decision delay 0.90 ns, no hold error: the comparator's rows are
-met there. Only this bench at this corner was rerun; the other columns above are still the first
-run's, with the comparator as it was before F22b.
+low end of the stated threshold CM (1.70 V) the comparator's trip point was 8.1 mV off for a 1.1 V
+threshold and 4.5 mV for 0.5 V, and three cases decided a 0 above a 1 (0.8, 0.1 and, at the high
+CM, 0.5 V); up to 1.87 uA flowed at a threshold pin. At the high end (1.85 V) every case was within
+0.5 mV. Mended by the comparator's rework (doc/failures.md F22b); the case stays a run of `make
+crossings`.
 
 Failure at ff_cold_wcs, stability bench: the operating point of the core (integrators in reset)
-did not converge through gmin, source and transient stepping, and the run reached its 20-minute
-time-out, so no small-signal row has a value there. A later dev run on the extracted views with
-KLU converged in that state (doc/failures.md F26) but is not part of this record. Listed on
-signoff/pending (crossing_ff_cold_wcs).
-
-Lowest gain: 83.1 uV/fC at ss_hot_rbcs_cwcs (A), 3.8% inside the lower limit, 0.8% above the 3%
-margin of review C3 (82.4), as architecture section 5 expected (about 81 for the first cut).
+did not converge through gmin, source and transient stepping on the schematic views with SPARSE,
+and the run reached its 20-minute time-out, so no small-signal row had a value there.
