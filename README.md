@@ -154,9 +154,11 @@ With the extracted netlists as Magic writes them (one instance a finger) and SPA
 took three to six times longer (doc/failures.md F25, F27).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their faults, the
-pending list) took 16 min 35 s on 8 cores on a clean clone with an empty HOME (2026-12-24), and
-16 min 34 s again on the commit that recorded it, with the same verdicts; the first clean-clone run of this landing stopped after
-11 min 51 s on the planted fault's patch, which no longer applied to the core (remade since).
+pending list) took 18 min 56 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
+commit before the one that recorded it), every bench on the extracted views; its figures and
+verdicts are those of the results table (the channel SIGNOFF OPEN with the circuit fault caught,
+both drawn blocks SIGNOFF PASS with the layout fault caught). The schematic-only CI of the
+previous landing took 16 min 35 s.
 
 ## References
 
