@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow clean
 
 all: channel
 
@@ -81,6 +81,11 @@ crossings: seq layout pex
 pedestal-channel: seq layout pex
 	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
 	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
+
+# The sequencer through the kit's stock OpenROAD flow (outside CI; CI runs it as the bench seqflow):
+# the bench's own command, writing build/seqflow/orfs/ and printing its three figures.
+seqflow:
+	bash flow/seqflow.sh
 
 clean:
 	rm -rf build
