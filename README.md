@@ -69,7 +69,7 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | startup | 0 windows | 0 | 0 (all four) | extracted | met |
 | model_agreement | 3 % | not built | - | - | pending |
 | logic_bench, logic_reset | 0 | not built | - | - | pending |
-| logic_setup, logic_hold, logic_routed | 0 ns, 0 | not built | - | - | pending |
+| logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | setup 0.948 ns, hold 0.126 ns, 0 violations (slow and fast Liberty) | routed (ORFS) | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
 | own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold, F22d) | extracted | pending |
@@ -102,6 +102,19 @@ outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 n
 (extracted, the `signoff run` above). Referred to the pins, the integrator's window leads the
 switch control's mid-swing by 0.2 to 0.44 ns (the pin-to-VG delay, doc/failures.md F21), and a
 held value moves by up to about 1.6 mV while the other path's 10 pC pulse rises (F28).
+The sequencer goes through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform
+ihp-sg13g2) by one script, flow/seqflow.sh, with its configuration flow/config.mk, the SDC
+flow/ilogate_seq.sdc and two small hooks for tracks and global routing (flow/make_tracks.tcl,
+flow/fastroute.tcl): 160 MHz, both Liberty corners (slow 1.08 V 125 C, fast 1.32 V -40 C) in every
+step with 0.1 ns setup and hold margins for the repairs, a 5% derate early and late on cells and
+nets, a 60 um square core (the platform's power grid needs about 54 um, doc/failures.md F29). The
+bench seqflow runs the whole flow each time in an empty folder (build/seqflow/orfs, or the run's
+own folder under signoff) and ilogate/flow_report.py reads its final report's metrics: worst slack
+over both corners on the routed design's extracted parasitics, and the detailed router's DRC
+violations plus antenna-violating nets. 30 cells and 11 repair buffers; setup slack 0.948 ns
+(slow, dec into hit), hold slack 0.126 ns (fast), 0 violations (`signoff sim signoff/ilogate.toml
+seqflow`, 2026-12-24, 50 s on one core). Its port budgets are counted from the clk port, not from
+the mean clock arrival at the registers (0.12 to 0.25 ns later).
 The pedestal bench drives ilogate_core from 1.2 V sources (review V5); on the whole channel with
 the same 30 seeds it read 7.58 mV sigma against 7.57, each sample within 0.12 mV (`make
 pedestal-channel`, schematic views, 2026-12-24). signoff/pending lists every row and part that is
@@ -118,8 +131,9 @@ the sign-off command installed on this machine: it runs DRC, LVS and extraction 
 blocks and every bench at every corner of the locked specification, and judges each figure. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed stands on signoff/pending. Also needed: ngspice (45), Yosys with
-read_slang, KLayout's Python module ($PYTHON_EXE), Magic and Netgen (through signoff), Python 3
-with pytest, and the IHP SG13G2 kit under $PDK_ROOT.
+read_slang, KLayout's Python module ($PYTHON_EXE), Magic and Netgen (through signoff), OpenROAD
+with the OpenROAD flow scripts at $FLOW_HOME (the seqflow bench), Python 3 with pytest, and the
+IHP SG13G2 kit under $PDK_ROOT.
 
 Outside CI:
 
@@ -128,6 +142,7 @@ Outside CI:
     make pex               # build/pex/*.spice: the drawn blocks' extracted netlists as the benches use them
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
+    make seqflow           # the sequencer through ORFS (the seqflow bench's command): build/seqflow/orfs
 
 ## Bench CPU time
 
@@ -149,6 +164,7 @@ starts from the channel's DC operating point.
 | pedestal (30 samples) | 131 ns each | 26 to 40 s a sample | tt only | | |
 | supply | 125 ns | 1 min 20 s | tt only | | |
 | noise (command) | operating points, .noise | 28 s | tt only | | |
+| seqflow (command) | ORFS, synthesis to final report | 50 s (`signoff sim`) | no corners | | |
 
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
 took three to six times longer (doc/failures.md F25, F27).
@@ -187,8 +203,11 @@ The documents the project grew from, cited by title and section; none is copied 
   ilogate/verilog_to_spice.py writes build/seq/ilogate_seq.spice in the kit's pin order.
 - benches/: the ngspice decks, with the shared input network and stimulus; the block benches of the
   drawn blocks (preamp_block.sp, integrator_block.sp); pedestal_channel.sp (outside CI).
+- flow/: the sequencer's OpenROAD flow (seqflow.sh, config.mk, ilogate_seq.sdc, make_tracks.tcl,
+  fastroute.tcl); its outputs go to build/seqflow.
 - ilogate/: the noise estimator (noise.py), the command bench noise_bench.py and its runner
-  spicerun.py; tests/ their tests, tests/faults the planted faults (patches applied to a copy).
+  spicerun.py, the flow's figures (flow_report.py); tests/ their tests, tests/faults the planted
+  faults (patches applied to a copy).
 - signoff/: the channel's configuration (ilogate.toml), the locked limits' copy, the drawn blocks'
   analog configurations (ilogate_preamp.toml, ilogate_integrator.toml) and the pending list;
   signoff/crossings and signoff/checks hold the configurations run outside CI.

@@ -620,3 +620,16 @@ named.
   (signoff sim, extracted, 2026-12-24). The kick itself stays a property of the channel: up to
   about 1.6 mV (16 fC) on a held value strobed while the other path's 10 pC pulse is rising. The
   channel bench's held values include it, within its 5 mV / 20% rule.
+
+## F29. The sequencer's first floorplan was too narrow for the platform's power grid
+
+- Symptom: the first ORFS run of ilogate_seq (flow/config.mk with CORE_UTILIZATION 30, 2026-12-24)
+  stopped at floorplan step 2_4 (pdn): "[ERROR PDN-0185] Insufficient width (48.96 um) to add straps
+  on layer TopMetal1 in grid "grid" with total strap width 40.0 um and offset 13.6 um".
+- Cause: the sequencer is 30 cells (731 um2 after synthesis), so 30% utilisation gives a core about
+  49 um wide; the platform's pdn.tcl puts TopMetal1 and TopMetal2 straps at a 13.6 um offset inside
+  rings 4.5 um off the core, and needs a core about 54 um wide or more.
+- Fix: DIE_AREA 0 0 100 100 and CORE_AREA 20 20 80 80 (a 60 um square core, about 20% used) in
+  flow/config.mk; the flow then ran to its final report: setup slack 0.948 ns, hold slack 0.126 ns,
+  0 routing violations (`signoff sim signoff/ilogate.toml seqflow --out build/sim/seqflow`,
+  2026-12-24). A grid of its own would allow a smaller block; the platform's is kept as it is.
