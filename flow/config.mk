@@ -26,7 +26,7 @@ export DIE_AREA      = 0 0 100 100
 export CORE_AREA     = 20 20 80 80
 export PLACE_DENSITY = 0.6
 
-# Tracks on the cells' grid, and a lighter global-routing adjustment (closing, ihp-sg13g2).
+# Tracks on the cells' grid, and a global-routing layer adjustment of 0.3 (closing, ihp-sg13g2).
 export MAKE_TRACKS  = $(ILOGATE_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ILOGATE_ROOT)/flow/fastroute.tcl
 
