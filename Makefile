@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel datasheet-plots clean
 
 all: channel
 
@@ -81,6 +81,16 @@ crossings: seq layout pex
 pedestal-channel: seq layout pex
 	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
 	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
+
+# The datasheet's plots (outside CI; needs matplotlib): doc/datasheet_*.png from the output of
+# `signoff run signoff/ilogate.toml` (build/signoff/ilogate: spec/values.csv and each bench's log).
+# DATASHEET_RUNS may name other folders instead (signoff sim ... --out FOLDER, one a bench and
+# corner), with DATASHEET_RUN the name that the plots' footers give them.
+DATASHEET_RUNS ?= build/signoff/ilogate
+DATASHEET_RUN ?= signoff run signoff/ilogate.toml
+
+datasheet-plots:
+	$(PYTHON) -m ilogate.datasheet_plots $(DATASHEET_RUNS) --out doc --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build
