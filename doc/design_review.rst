@@ -222,7 +222,7 @@ README's results table names the view of each row.
      - channel bench window_delay_ns (A then B), extracted: 1.13 to 1.14 ns (tt), 1.81 to 1.83
        (ss_hot), 1.74 to 1.75 (ss_cold), 0.78 to 0.79 (ff_cold), A and B within 20 ps, after the
        level-up's latch was made faster (F21); the benches' pulses reach the pins 3 ns after the
-       clk edge; the datasheet is pending.
+       clk edge; doc/datasheet.md (first cut) tabulates it and plots it (datasheet_timing.png).
 
 Review of the revised plan (V1 to V5)
 -------------------------------------

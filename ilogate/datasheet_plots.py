@@ -434,9 +434,12 @@ def plot_timing(run, out, label):
         ax.annotate("", (t, -1.6), (t, -2.2), arrowprops={"arrowstyle": "->", "lw": 0.6})
     ax.text(5 * SLOT_NS, -2.5, "strobe (decides A)", ha="center", fontsize=5.5)
     ax.text(1 * SLOT_NS, -2.5, "strobe (decides B)", ha="center", fontsize=5.5)
+    for t, name in ((6 * SLOT_NS, "A"), (2 * SLOT_NS, "B")):
+        ax.annotate("", (t, -1.6), (t, -3.0), arrowprops={"arrowstyle": "->", "lw": 0.6, "color": "tab:purple"})
+        ax.text(t, -3.4, f"hit, hit_win ({name}'s window)", ha="center", fontsize=5.5, color="tab:purple")
     ax.set_yticks([1, 0, -1], ["A", "B", "mux"])
     ax.set_xlim(0, 8 * SLOT_NS)
-    ax.set_ylim(-2.8, 1.6)
+    ax.set_ylim(-3.7, 1.6)
     ax.set_xticks([k * SLOT_NS for k in range(9)], [f"{k * SLOT_NS:g}" for k in range(9)], fontsize=6)
     ax.set_title("Phases of one 50 ns cycle (architecture section 2): 8 slots of one clk period", fontsize=8)
     ax.set_xlabel("ns from the clk edge that opens A's window; each window edge lags its clk edge by the delay below", fontsize=6)

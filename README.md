@@ -128,6 +128,7 @@ Outside CI:
     make pex               # build/pex/*.spice: the drawn blocks' extracted netlists as the benches use them
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
+    make datasheet-plots   # doc/datasheet_*.png from build/signoff/ilogate (needs matplotlib)
 
 ## Bench CPU time
 
@@ -188,9 +189,12 @@ The documents the project grew from, cited by title and section; none is copied 
 - benches/: the ngspice decks, with the shared input network and stimulus; the block benches of the
   drawn blocks (preamp_block.sp, integrator_block.sp); pedestal_channel.sp (outside CI).
 - ilogate/: the noise estimator (noise.py), the command bench noise_bench.py and its runner
-  spicerun.py; tests/ their tests, tests/faults the planted faults (patches applied to a copy).
+  spicerun.py, the datasheet's plots (datasheet_plots.py); tests/ their tests, tests/faults the
+  planted faults (patches applied to a copy).
 - signoff/: the channel's configuration (ilogate.toml), the locked limits' copy, the drawn blocks'
   analog configurations (ilogate_preamp.toml, ilogate_integrator.toml) and the pending list;
   signoff/crossings and signoff/checks hold the configurations run outside CI.
-- doc/design_review.rst (the plan's reviews and how each case is covered), doc/failures.md,
+- doc/datasheet.md (first cut: ports, operating conditions, results with their runs, timing, gain
+  terms, supply current, areas, plots), doc/design_review.rst (the plan's reviews and how each
+  case is covered), doc/failures.md,
   doc/gain.md (the gain term by term), doc/crossings.md.

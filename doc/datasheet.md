@@ -1,0 +1,312 @@
+# Ilogate datasheet (first cut)
+
+Ilogate is analog IP on IHP SG13G2: a dead-time-free gated-integrator channel for a
+photomultiplier trigger ASIC. It integrates every 25 ns window of the 40 MHz beam clock: two
+integrators take turns behind one pseudo-differential npn preamplifier, so that while one collects
+the other is held, read and reset, and no crossing is lost. A multiplexer and a strobed comparator
+decide each window against a threshold set from outside, and a small synthesised sequencer
+(ilogate_seq, the kit's standard cells) makes the phases from a 160 MHz clock and reports the
+decision of the last closed window.
+
+This is a first cut of the datasheet. Every figure names the run that made it. Unless a line says
+otherwise, "the signoff run" below is `signoff run signoff/ilogate.toml` of 2026-12-24 (README,
+Results) with the drawn preamp and integrator extracted (`make pex`: signoff's extraction with
+selft=0 put back and parallel fingers merged, doc/failures.md F27) and the bias, mux, comparator,
+level-ups and sequencer as schematics; "extracted" in a View column means exactly that mix.
+Figures from the cells' headers are design values, not runs, and say so. The parts not built yet
+(the real-number model, the logic bench, the OpenROAD flow) have no figures here: their rows are
+listed as pending at the end.
+
+## Ports
+
+### ilogate (the channel with its logic)
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply: preamp, integrators, bias, mux, comparator, level-up outputs |
+| dvdd | supply | 1.08 to 1.32 V | logic supply: ilogate_seq, the level-ups' input stages, the comparator's output latch |
+| vss | supply | 0 V | ground |
+| in_p | in (current) | DC at vrefin, 1.15 to 1.21 V | PMT anode (the anode draws its current out of in_p); 50 ohm rppd termination to vrefin on chip |
+| in_n | in | DC at vrefin | the matched dummy input: same termination, same line and anode capacitance, no source |
+| iref | in (current) | about 0.8 V | 10 uA reference into the pin (a diode-connected hv nmos in ilogate_bias) |
+| vth_p, vth_n | in (voltage) | CM 1.70 to 1.85 V | threshold th = vth_p - vth_n from -0.2 to 1.1 V; only npn base current flows in (under 1 uA a pin, row threshold_current) |
+| clk | in | 0 / dvdd | 160 MHz; one clk period is one slot of 6.25 ns; the 40 MHz beam clock is clk/4 |
+| rst_n | in | 0 / dvdd | active-low reset, sampled on rising clk; the first rising edge that samples it high opens A's first window and must be a beam-clock edge |
+| hit | out | 0 / dvdd | decision of the last closed window: 1 when its held value exceeded th |
+| hit_win | out | 0 / dvdd | the path of that window: 0 A, 1 B |
+
+Subcircuit order (cells/ilogate.spice): `avdd dvdd vss in_p in_n iref vth_p vth_n clk rst_n hit hit_win`.
+
+### ilogate_core (the analog channel alone)
+
+ilogate_core holds the bias, preamp, both integrators, mux, comparator and the six level-ups;
+ilogate adds ilogate_seq. Subcircuit order (cells/ilogate_core.spice):
+`avdd dvdd vss in_p in_n iref vth_p vth_n int_a int_b rst_a rst_b sel_a strobe dec`.
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| avdd, dvdd, vss, in_p, in_n, iref, vth_p, vth_n | | | as for ilogate |
+| int_a, int_b | in | 0 / dvdd | high: that integrator integrates (S_int closed) |
+| rst_a, rst_b | in | 0 / dvdd | high: that integrator is reset (S_rst, S_eq, S_x closed) |
+| sel_a | in | 0 / dvdd | high: the mux passes A to the comparator, low: B |
+| strobe | in | 0 / dvdd | rising edge: the comparator decides; dec is held in an SR latch until the next rising edge |
+| dec | out | 0 / dvdd | the comparator's held decision, 1 when (V_d of the selected path) > th |
+
+Each phase input goes through its own level-up (1.2 V to 3.3 V, complementary outputs) to the
+switches. The blocks' own ports are in architecture section 3 and the cells' headers: ilogate_preamp
+`in_p in_n vrefin pre_p pre_n vcasc ibp avdd vss`; ilogate_integrator `in_p in_n out_p out_n fo_p
+fo_n vcm int int_b rst rst_b ibi avdd vss` (fo_p/fo_n, the FDA outputs, are joined to out_p/out_n at
+the core level, the stability bench's loop break); ilogate_mux `a_p a_n b_p b_n sel sel_b m_p m_n
+avdd vss`; ilogate_comparator `in_p in_n th_p th_n strobe strobe_b dec ibc avdd dvdd vss`;
+ilogate_levelup `a y y_b avdd dvdd vss`; ilogate_bias `iref ibp ibi_a ibi_b ibc vcm vcasc vrefin
+avdd vss`.
+
+## Operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| avdd | 3.0 to 3.6 V (3.3 V typical) | the corners hold 3.0 V slow and 3.6 V fast |
+| dvdd | 1.08 to 1.32 V (1.2 V typical) | |
+| Temperature | -20 to 85 C | |
+| clk | 160 MHz, 1.2 V swing | the benches drive it through 50 ohm with 100 ps edges |
+| iref | 10 uA into the pin | the benches: 10 uA source with 1 Mohm |
+| Threshold CM, (vth_p + vth_n)/2 | 1.70 to 1.85 V | stated for the comparator's input stage at avdd 3.0 V and -20 C (review V2); the benches drive each pin through 1 kohm |
+| Threshold th = vth_p - vth_n | -0.2 to 1.1 V | trip point within 5 mV of th at every corner (row trip_error) |
+| Input charge | 0.1 to 10 pC a window, linear (rows inl, conversion_gain); a 30 pC over-range pulse leaves no wrong window after it (row overrange_recovery) | PMT pulses of 5 ns / 10 ns double exponential behind a 50 ohm, 2 ns line with 10 pF at the anode (the benches' input network) |
+| Corners judged | tt (3.3 V, 27 C, dvdd 1.2), ss_cold (3.0 V, -20 C, dvdd 1.08, rppd/cmim/hbt wcs), ss_hot (3.0 V, 85 C, wcs), ff_cold (3.6 V, -20 C, dvdd 1.32, bcs) | the locked limits; four more crossings outside CI in doc/crossings.md |
+
+### Phases (architecture section 2)
+
+One 50 ns cycle is 8 slots of 6.25 ns (one clk period each). Every phase line is a register output
+of ilogate_seq that changes on a rising clk edge at a slot boundary.
+
+| slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| A | integrate | integrate | integrate | integrate | hold | hold, strobe | reset | reset |
+| B | hold | hold, strobe | reset | reset | integrate | integrate | integrate | integrate |
+| sel_a (mux reads A) | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
+
+The comparator decides on the rising edge of strobe, 6.25 ns after the window closed; the logic
+samples dec at the next slot edge and updates hit and hit_win, 12.5 ns after that window closed.
+While rst_n is low both integrators are in reset, neither integrates, strobe is low and hit,
+hit_win are 0; no strobe and no hit update come before A's first window has closed (row
+startup_early_strobes). Plot: [datasheet_timing.png](datasheet_timing.png).
+
+## Results
+
+The specification's rows and the project's own, from the signoff run (2026-12-24) unless the Run
+column says otherwise. Two-path rows give A then B. "Worst" is the worst value over the four corners
+with its corner; "tt only" where the row is judged at tt alone.
+
+| Row | Limit | Typical (tt) | Worst, corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt (channel errors) | 0 windows | 0 of 18 | tt only | extracted | signoff run | met |
+| function | 0 windows | 0 | 0 (all four) | extracted | signoff run | met |
+| conversion_gain | 80 to 120 uV/fC | 96.20, 96.83 | 83.07 (ss_hot), 112.4 (ff_cold) | extracted | signoff run | met |
+| inl | 1.0 of allowance | 0.30, 0.56 | 0.84 (ss_cold) | extracted | signoff run | met |
+| inl_stretch (stretch) | 0.5 % | 0.36, 0.60 % | 0.89 % (ss_cold) | extracted | signoff run | printed, missed |
+| noise (estimate) | 6 fC rms | 4.98 fC | tt only | extracted | signoff run | met |
+| noise_stretch (stretch) | 4 fC rms | 4.98 fC | tt only | extracted | signoff run | printed, missed |
+| residue | 3 mV | 0.019, 0.052 mV | 0.13 mV (ff_cold) | extracted | signoff run | met |
+| pedestal_mismatch | 12 mV sigma | 7.58 mV (30 samples) | tt only | extracted | signoff run | met |
+| pm_integrate | 60 deg | 71.3, 69.8 | 66.3 (ff_cold) | extracted | signoff run | met |
+| pm_reset | 60 deg | 116.0, 115.7 | 98.3 (ss_hot) | extracted | signoff run | met |
+| pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | signoff run | met |
+| supply_current | 12 mA | 10.57 mA | tt only | extracted | signoff run | met |
+| startup | 0 windows | 0 | 0 (all four) | extracted | signoff run | met |
+| model_agreement | 3 % | - | - | model | not built | pending |
+| logic_bench, logic_reset | 0 | - | - | - | not built | pending |
+| logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | - | - | not built | pending |
+| own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | signoff run | met |
+| own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | signoff run | met |
+| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold) | extracted | signoff run | pending (F22d) |
+| own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | extracted | signoff run | met |
+| own: residue_charge | 9.9 pC (min) | 10.0 pC | 9.997 pC (ff_cold) | extracted | signoff run | met |
+| own: startup_early_strobes | 0 | 0 | 0 (all four) | extracted | signoff run | met |
+| own: pm_vrefin | 60 deg | 71.1 | 68.5 (ff_cold) | extracted | signoff run | met |
+| own: rppd_noise | 0.9 to 1.1 of 4kTR | 1.00 | tt only | extracted | signoff run | met |
+| own: vbc_op | 0.3 V | 0.05 V | 0.14 V (ss_cold) | extracted | signoff run | met |
+| own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold) | extracted | signoff run | pending (F22c) |
+| own: trip_error | 5 mV | 1.50 mV | 3.50 mV (ff_cold) | schematic | `signoff sim` of the comparator bench at each corner, 2026-12-24 (F27) | met |
+| own: threshold_current | 1 uA | 0.32 uA | 0.42 uA (ss_cold) | schematic | same | met |
+| own: decision_delay (strobe to dec) | 3 ns | 1.24 ns | 1.91 ns (ss_hot) | schematic | same | met |
+| own: decision_hold | 0 strobes | 0 | 0 (all four) | schematic | same | met |
+| preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | `signoff run signoff/ilogate_preamp.toml`, 2026-12-24 | met |
+| integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | `signoff run signoff/ilogate_integrator.toml`, 2026-12-24 | met |
+
+The channel's configuration ends SIGNOFF OPEN (every failure stands on signoff/pending), the two
+drawn blocks' configurations SIGNOFF PASS. The noise row is an estimate from .noise weighted by the
+window (ngspice has no periodic noise analysis and its devices are silent in transient), not a
+measurement. The model's record of 10,000 windows of pedestal, which the specification asks of the
+real-number model, is not made yet: no figure stands for it here.
+
+## Timing
+
+### Clock to window edge (review C8)
+
+The window edge is the S_int control line's avdd/2 crossing at the switches; it lags the rising clk
+edge that opens (or closes) the window by the sequencer's register, the level-up and the wire. The
+channel bench (benches/channel.sp) prints window_delay_ns, the largest delay over each path's
+windows. Signoff run, extracted, 2026-12-24:
+
+| Corner | A, ns | B, ns |
+|---|---|---|
+| tt | 1.13 | 1.14 |
+| ss_hot | 1.81 | 1.83 |
+| ss_cold | 1.74 | 1.75 |
+| ff_cold | 0.78 | 0.79 |
+
+A and B agree within 20 ps at every corner. A pulse that starts on the beam-clock edge puts its
+first 0.8 to 1.8 ns into the previous window of the other path; the benches launch their pulses to
+reach the pins 3 ns after the clk edge, after the switch edge at every corner (doc/failures.md F21).
+
+### Window lead referred to the pins (doc/failures.md F21)
+
+The charge that a window integrates is not exactly the pin charge between its switch edges: the
+pin-to-virtual-ground path (0.21 ns in the preamp at ss_hot, about 0.35 ns with R_in and its node)
+is slower than S_int's lag behind its control line (about 0.15 ns). Referred to the pins, the
+integrator's window opens 0.44 ns and closes 0.20 ns before the control line's edges at ss_hot
+(0.38 and 0.14 ns at tt): dev runs of the channel deck with one 11.9 pC pulse and with a constant
+30 uA input, schematic, with the level-up before its faster latch, 2026-12-24 (F21, attempt 2);
+not rerun on the extracted view. With the
+delays above, the pin-referred window of a path opens about 0.75 ns (tt) and 1.37 ns (ss_hot) after
+its clk edge and closes about 0.99 ns (tt) and 1.61 ns (ss_hot) after the closing clk edge; this is
+arithmetic on the two runs, not a run of its own. Charge that reaches the pins in a window's last
+0.2 ns is integrated by the next window (of the other path): it is moved, not lost (0.46% lost at
+the hand-overs in the same dev run). Only a steep pulse edge late in a window makes that large.
+
+### Hold kick (doc/failures.md F28)
+
+A held value moves while the other path takes a pulse: the preamp outputs swing by about 1 V and
+reach the holding integrator through its open switches and the wiring beside them. Dev run of the
+residue deck at ss_hot, extracted, 2026-12-24: the held value of B moved by up to about 1.6 mV
+(16 fC at 100 uV/fC) while A's 10 pC pulse rose, and settled within about 5 ns. The channel's
+strobe comes one slot after the window closes, while the other path integrates, so a held value
+read at the strobe includes this kick when the other path's window holds a large pulse rising at
+that moment. The channel bench's held values include it, within its 5 mV / 20% rule; the residue
+bench reads its held values while the other path is quiet.
+
+### Decision
+
+strobe to dec: 1.24 ns (tt) to 1.91 ns (ss_hot), 1 mV or more of overdrive (row decision_delay,
+comparator bench, schematic). hit and hit_win change on the clk edge one slot after the strobe.
+
+## Conversion gain, term by term (doc/gain.md)
+
+V_d / Q = A_i x R_L / (R_L + R_in) x (1 / C_f) x (1 - eps) x k, with A_i the preamp's current gain,
+R_L / (R_L + R_in) = 1/3 (one rppd unit in both), C_f = 3 pF cap_cmim, eps the loss of the FDA's
+finite f_u (6 to 8% at every corner), k the rest. Ratios to tt (schematic runs of 2026-12-23, doc/gain.md):
+
+| Term | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| C_f (cap_cmim +-10%, irreducible) | 0.909 | 1 | 0.909 | 1.111 |
+| A_i (preamp) | 0.958 | 1 | 1.023 | 1.040 |
+| R_L / (R_L + R_in) | 1 | 1 | 1 | 1 |
+| S_int's R_on (outside the sensed loop) | 1 | 1 | 1 | 1 |
+| Integrator with C_f taken out (eps, switches) | 0.998 | 1 | 1.000 | 1.001 |
+| Rest (input network, edges; by difference) | 0.996 | 1 | 1.004 | 1.004 |
+
+Extracted view (signoff run and the drawn blocks' configurations, 2026-12-24):
+
+| Corner | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Channel gain (gain bench, A, B), uV/fC | 83.07, 83.69 | 96.20, 96.83 | 89.70, 90.32 | 111.8, 112.4 |
+| Ratio to tt (lower path) | 0.864 | 1 | 0.932 | 1.162 |
+| Integrator with C_f taken out (block bench), uV/fC | 300.39 | 331.03 | 301.08 | 367.97 |
+| Preamp A_i (block bench) | 0.915 | 0.945 | 0.993 | 0.969 |
+
+Sensitivity to f_u: d(gain)/gain = eps x d(f_u)/f_u, so a 10% lower f_u costs about 0.7% of gain.
+The lowest gain keeps 0.8% above the 82.4 uV/fC (3% inside the limit) that review C3 asks; at the
+crossing ss_hot_rbcs_cwcs (rppd bcs, cap_cmim wcs, outside CI) the gain read 81.8 uV/fC, inside the
+80 limit (doc/crossings.md). A pulse's tail alone reads about 3% over its corner's 5 pC gain, and a
+window that holds the leading edge of the next pulse reads low (window lead, above). Plot:
+[datasheet_gain.png](datasheet_gain.png).
+
+## Noise (estimate)
+
+Equivalent noise charge 4.98 fC rms at tt, 27 C (row noise, signoff run, extracted): 4.95 fC from
+the input-referred spectrum weighted by the 25 ns window |sin(pi f T)/(pi f)|^2 from 1 kHz to
+1 GHz, and 0.54 fC of reset kT/C on both 3 pF feedback capacitors, added in quadrature
+(ilogate/noise.py). Below 1 kHz the window-to-window pedestal tracking is assumed to remove the
+noise. The spectrum is taken by .noise at the integrate state's small-signal point with the reset
+state's DC point (architecture section 6, noise method); it is an estimate, not a periodic noise
+analysis. The noise bench writes the total input-referred spectrum only, not one spectrum a
+device: the ENC by contributor is not a run yet. The plan's hand budget by contributor
+(architecture section 5, design values, not runs) was: terminations 2.75 fC, preamp pair 3.3 fC,
+R_L + R_in 1.6 fC, FDA 0.9 fC, reset kT/C 0.5 fC, 1/f above 1 kHz 0.5 fC, root sum 4.7 fC.
+
+The plot [datasheet_noise.png](datasheet_noise.png) shows the spectrum, the window's weight and the
+estimate accumulated from 1 kHz up to each frequency (`signoff sim signoff/ilogate.toml noise
+--corner tt`, 2026-12-24, drawn blocks extracted; the same 4.98 fC as the signoff run). The
+input-referred density is about 40 pA/sqrt(Hz) from 100 kHz to 100 MHz (184 at 1 kHz); the
+estimate reaches 1.0 fC by 1 MHz, 3.0 fC by 10 MHz, 4.17 fC by 32 MHz and 4.55 fC by 0.5 GHz. The
+band from 0.5 to 1 GHz adds about 2 fC in quadrature: there the input-referred density rises to
+490 pA/sqrt(Hz) at 1 GHz, since it divides the output noise by a loop gain that falls above the
+unity-gain frequency (benches/noise.sp); the estimate counts that band up to 1 GHz, where the
+deck's sweep ends.
+
+## Supply current
+
+Total at tt (supply bench, average over 100 ns with the clock running and no input; signoff run,
+extracted): **10.57 mA from avdd** against 12 mA. The split by block is the cells' stated quiescent
+currents (design values from their headers, not runs):
+
+| Block | avdd current, design value (tt) | Source |
+|---|---|---|
+| ilogate_preamp | 4.0 mA (tail; its 40 uA diode is fed from ibp, counted in the bias) | cells/ilogate_preamp.spice |
+| ilogate_integrator x 2 | 2 x 2.28 = 4.56 mA | cells/ilogate_integrator.spice |
+| ilogate_bias | about 1.2 mA (with ibp, the three 10 uA outputs and the vrefin follower's 0.9 mA) | cells/ilogate_bias.spice |
+| ilogate_comparator | about 0.47 mA (latch dynamic only) | cells/ilogate_comparator.spice |
+| ilogate_mux | 0 (leakage) | cells/ilogate_mux.spice |
+| ilogate_levelup x 6 | leakage at rest; dynamic C V^2 f into about 300 fF a line | cells/ilogate_levelup.spice |
+| Sum of the design values | about 10.2 mA | |
+| Supply bench (run), avdd | 10.57 mA | signoff run |
+
+The 0.3 to 0.4 mA between the sum and the run is most likely the level-ups' and the comparator
+latch's dynamic current and the design values' rounding; no run separates the current by block.
+The architecture's budget was 9.9 mA (section 5). The logic supply: **0.074 mA from dvdd** at tt
+(the supply bench's idvdd_ma, not a row; `signoff sim signoff/ilogate.toml supply --corner tt`,
+2026-12-24, drawn blocks extracted, which read the same 10.57 mA from avdd).
+
+## Area
+
+| Block | Drawn area | Run |
+|---|---|---|
+| ilogate_preamp | 17,930 um2 | `signoff run signoff/ilogate_preamp.toml`, 2026-12-24: 0 DRC errors (kit KLayout deck), LVS match |
+| ilogate_integrator (one; the channel uses two) | 53,359 um2 | `signoff run signoff/ilogate_integrator.toml`, 2026-12-24: 0 DRC errors, LVS match |
+| ilogate_bias, ilogate_mux, ilogate_comparator, ilogate_levelup | not drawn | schematics with estimated wire loads |
+| ilogate_seq | not placed | Yosys netlist on sg13g2_stdcell; the OpenROAD flow is not built |
+
+The drawn blocks, as generated by their layout scripts (`make layout-png`):
+
+![ilogate_preamp layout](layout_ilogate_preamp.png)
+
+![ilogate_integrator layout](layout_ilogate_integrator.png)
+
+## Plots
+
+Made by `make datasheet-plots` (ilogate/datasheet_plots.py) from a run's spec/values.csv and its
+benches' logs; each PNG's footer names the run and the files that made it. The committed PNGs of
+this first cut were made from `signoff sim` runs of single benches (one corner each, 2026-12-24,
+drawn preamp and integrator extracted; see each footer), not from a whole `signoff run`: their
+figures equal the signoff run's where both exist (gain at every corner, noise at tt).
+
+- [datasheet_gain.png](datasheet_gain.png): conversion gain of both paths at each corner.
+- [datasheet_inl.png](datasheet_inl.png): the linearity bench's windows, deviation from the
+  straight line through the origin over the row's allowance, each path and corner.
+- [datasheet_noise.png](datasheet_noise.png): input-referred noise spectrum, the window's weight
+  and the estimate accumulated over frequency.
+- [datasheet_timing.png](datasheet_timing.png): the phase slots and the clk-to-window delay at each
+  corner.
+
+## Pending
+
+- model_agreement (3%) and the model's 10,000-window pedestal record and its plot: the real-number
+  SystemVerilog model is not built (architecture section 7, step 3).
+- logic_bench, logic_reset (the self-checking logic bench and the Icarus reset test) and
+  logic_setup, logic_hold, logic_routed (the OpenROAD flow): not built.
+- vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): open after three recorded
+  attempts each (doc/failures.md F22 to F22d).
+- ENC by contributor: the noise bench writes no per-device spectrum.
+- The split of the avdd current by block: no run yet (the cells' design values stand in).
+- The comparator's offset from mismatch (architecture section 3 asks it reported): no run yet.
