@@ -454,7 +454,9 @@ def plot_timing(run, out, label):
         bx.set_yticks(range(len(corners)), corners)
         bx.set_xlim(0, 2.6)
         bx.set_ylim(-0.6, len(corners) - 0.4)
-        bx.set_xlabel(f"clk edge to window edge (S_int line at avdd/2), ns: channel bench, window_delay_ns; {run.view('channel')}")
+        bx.set_xlabel(f"clk edge to window edge (S_int line at avdd/2), ns: channel bench, window_delay_ns "
+                      f"({run.view('channel')})", fontsize=6)
+        bx.tick_params(labelsize=6)
         bx.legend(fontsize=6, loc="lower right")
     else:
         bx.text(0.5, 0.5, "no channel bench log in this run: clk-to-window delay not plotted",
