@@ -156,26 +156,27 @@ windows. Signoff run, extracted, 2026-12-24:
 | ss_cold | 1.74 | 1.75 |
 | ff_cold | 0.78 | 0.79 |
 
-A and B agree within 20 ps at every corner. The channel runs behind the timing plot (`signoff
-sim`, one a corner, 2026-12-24, extracted) read the same: 1.127 / 1.141 ns (tt), 1.813 / 1.833
-(ss_hot), 1.737 / 1.752 (ss_cold), 0.780 / 0.787 (ff_cold), with 0 errors at every corner. A pulse that starts on the beam-clock edge puts its
-first 0.8 to 1.8 ns into the previous window of the other path; the benches launch their pulses to
-reach the pins 3 ns after the clk edge, after the switch edge at every corner (doc/failures.md F21).
+A and B agree within 20 ps at every corner. The channel runs behind the timing plot (`signoff sim`,
+one a corner, 2026-12-24, extracted) read the same: 1.127 / 1.141 ns (tt), 1.813 / 1.833 (ss_hot),
+1.737 / 1.752 (ss_cold), 0.780 / 0.787 (ff_cold), with 0 errors at every corner. A pulse that starts
+on the beam-clock edge puts its first 0.8 to 1.8 ns into the previous window of the other path; the
+benches launch their pulses to reach the pins 3 ns after the clk edge, after the switch edge at
+every corner (doc/failures.md F21).
 
 ### Window lead referred to the pins (doc/failures.md F21)
 
 The charge that a window integrates is not exactly the pin charge between its switch edges: the
 pin-to-virtual-ground path (0.21 ns in the preamp at ss_hot, about 0.35 ns with R_in and its node)
 is slower than S_int's lag behind its control line (about 0.15 ns). Referred to the pins, the
-integrator's window opens 0.44 ns and closes 0.20 ns before the control line's edges at ss_hot
-(0.38 and 0.14 ns at tt): dev runs of the channel deck with one 11.9 pC pulse and with a constant
-30 uA input, schematic, with the level-up before its faster latch, 2026-12-24 (F21, attempt 2);
-not rerun on the extracted view. With the
-delays above, the pin-referred window of a path opens about 0.75 ns (tt) and 1.37 ns (ss_hot) after
-its clk edge and closes about 0.99 ns (tt) and 1.61 ns (ss_hot) after the closing clk edge; this is
-arithmetic on the two runs, not a run of its own. Charge that reaches the pins in a window's last
-0.2 ns is integrated by the next window (of the other path): it is moved, not lost (0.46% lost at
-the hand-overs in the same dev run). Only a steep pulse edge late in a window makes that large.
+integrator's window opens 0.44 ns and closes 0.20 ns before the control line's edges at ss_hot (0.38
+and 0.14 ns at tt): dev runs of the channel deck with one 11.9 pC pulse and with a constant 30 uA
+input, schematic, with the level-up before its faster latch, 2026-12-24 (F21, attempt 2); not rerun
+on the extracted view. With the delays above, the pin-referred window of a path opens about 0.75 ns
+(tt) and 1.37 ns (ss_hot) after its clk edge and closes about 0.99 ns (tt) and 1.61 ns (ss_hot)
+after the closing clk edge; this is arithmetic on the two runs, not a run of its own. Charge that
+reaches the pins in a window's last 0.2 ns is integrated by the next window (of the other path): it
+is moved, not lost (0.46% lost at the hand-overs in the same dev run). Only a steep pulse edge late
+in a window makes that large.
 
 ### Hold kick (doc/failures.md F28)
 
@@ -333,4 +334,5 @@ clk-to-window delay of each path at each corner (channel bench).
   attempts each (doc/failures.md F22 to F22d).
 - ENC by contributor: the noise bench writes no per-device spectrum.
 - The split of the avdd current by block: no run yet (the cells' design values stand in).
-- The comparator's offset from mismatch (architecture section 3 asks it reported): no run yet.
+- The comparator's offset from mismatch (architecture section 3 asks it reported): no run of it is
+  recorded in doc/ or the README.
