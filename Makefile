@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow datasheet-plots clean
 
 all: channel
 
@@ -86,6 +86,16 @@ pedestal-channel: seq layout pex
 # the bench's own command, writing build/seqflow/orfs/ and printing its three figures.
 seqflow:
 	bash flow/seqflow.sh
+
+# The datasheet's plots (outside CI; needs matplotlib): doc/datasheet_*.png from the output of
+# `signoff run signoff/ilogate.toml` (build/signoff/ilogate: spec/values.csv and each bench's log).
+# DATASHEET_RUNS may name other folders instead (signoff sim ... --out FOLDER, one a bench and
+# corner), with DATASHEET_RUN the name that the plots' footers give them.
+DATASHEET_RUNS ?= build/signoff/ilogate
+DATASHEET_RUN ?= signoff run signoff/ilogate.toml
+
+datasheet-plots:
+	$(PYTHON) -m ilogate.datasheet_plots $(DATASHEET_RUNS) --out doc --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

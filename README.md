@@ -143,6 +143,7 @@ Outside CI:
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
     make seqflow           # the sequencer through ORFS (the seqflow bench's command): build/seqflow/orfs
+    make datasheet-plots   # doc/datasheet_*.png from build/signoff/ilogate (needs matplotlib)
 
 ## Bench CPU time
 
@@ -206,10 +207,12 @@ The documents the project grew from, cited by title and section; none is copied 
 - flow/: the sequencer's OpenROAD flow (seqflow.sh, config.mk, ilogate_seq.sdc, make_tracks.tcl,
   fastroute.tcl); its outputs go to build/seqflow.
 - ilogate/: the noise estimator (noise.py), the command bench noise_bench.py and its runner
-  spicerun.py, the flow's figures (flow_report.py); tests/ their tests, tests/faults the planted
-  faults (patches applied to a copy).
+  spicerun.py, the flow's figures (flow_report.py), the datasheet's plots (datasheet_plots.py);
+  tests/ their tests, tests/faults the planted faults (patches applied to a copy).
 - signoff/: the channel's configuration (ilogate.toml), the locked limits' copy, the drawn blocks'
   analog configurations (ilogate_preamp.toml, ilogate_integrator.toml) and the pending list;
   signoff/crossings and signoff/checks hold the configurations run outside CI.
-- doc/design_review.rst (the plan's reviews and how each case is covered), doc/failures.md,
+- doc/datasheet.md (first cut: ports, operating conditions, results with their runs, timing, gain
+  terms, supply current, areas, plots), doc/design_review.rst (the plan's reviews and how each
+  case is covered), doc/failures.md,
   doc/gain.md (the gain term by term), doc/crossings.md.
