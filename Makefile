@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel record clean
 
 all: channel
 
@@ -81,6 +81,13 @@ crossings: seq layout pex
 pedestal-channel: seq layout pex
 	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
 	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
+
+# The pedestal record (outside CI): the model bench fits the model at tt, then the fitted model
+# records 10,000 windows with no input (ilogate/model_record.py); doc/pedestal_record.md and its PNG
+# are generated.
+record: seq layout pex
+	signoff sim signoff/ilogate.toml model --corner tt --out build/record/fit
+	$(PYTHON) -m ilogate.model_record build/record/fit/spec/model/tt/model_params.txt doc/pedestal_record.md doc/pedestal_record.png
 
 clean:
 	rm -rf build

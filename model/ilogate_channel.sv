@@ -26,26 +26,26 @@
 // the threshold, dec = (V - (vth_p - vth_n) - TRIP_ERR > 0), TRIP_ERR the trip point's error;
 // dec follows DEC_DELAY later and is held until the next strobe (SR latch).
 //
-// The parameters' defaults are the typical corner (tt: 3.3 V, 27 C), fitted by the model bench
+// The parameters' defaults are the typical corner (tt: 3.3 V, 27 C), fitted by the model bench on 2026-12-24
 // (python3 -m ilogate.model_bench, `signoff sim signoff/ilogate.toml model --corner tt`, drawn preamp
 // and integrator extracted); the bench sets them from its own fits at each corner.
 `timescale 1ns / 1ps
 
 module ilogate_channel #(
-    parameter real G_A       = 9.69e10,   // V/C
-    parameter real G_B       = 9.72e10,   // V/C
-    parameter real P_A       = 0.0,       // V
-    parameter real P_B       = 0.0,       // V
-    parameter real RESIDUE   = 0.0,       // fraction of the previous held value over its pedestal
-    parameter real TRIP_ERR  = 0.0,       // V, trip point minus threshold
-    parameter real ENC       = 4.98e-15,  // C rms, estimate
+    parameter real G_A       = 9.6794e+10,  // V/C
+    parameter real G_B       = 9.6887e+10,  // V/C
+    parameter real P_A       = -0.0013802,  // V
+    parameter real P_B       = -0.0012182,  // V
+    parameter real RESIDUE   = 7.912e-06,  // fraction of the previous held value over its pedestal
+    parameter real TRIP_ERR  = -0.0008333,  // V, trip point minus threshold
+    parameter real ENC       = 4.983e-15,  // C rms, estimate
     parameter integer SEED   = 1,
-    parameter real TD_ON_A   = 1.13,      // ns, clk edge to S_int's mid-swing, opening
-    parameter real TD_OFF_A  = 1.13,      // ns, closing
-    parameter real TD_ON_B   = 1.13,
-    parameter real TD_OFF_B  = 1.13,
-    parameter real WIN_LEAD  = 0.26,      // ns, pin-referred window ahead of S_int's line
-    parameter real DEC_DELAY = 1.24       // ns, strobe to dec
+    parameter real TD_ON_A   = 1.178,  // ns, clk edge to S_int's mid-swing, opening
+    parameter real TD_OFF_A  = 1.089,  // ns, closing
+    parameter real TD_ON_B   = 1.191,
+    parameter real TD_OFF_B  = 1.098,
+    parameter real WIN_LEAD  = 0.26,  // ns, pin-referred window ahead of S_int's line
+    parameter real DEC_DELAY = 1.238       // ns, strobe to dec
 ) (
     input  real  avdd,
     input  real  dvdd,

@@ -13,20 +13,20 @@
 `timescale 1ns / 1ps
 
 module ilogate_channel_tb;
-  parameter real G_A = 9.69e10;
-  parameter real G_B = 9.72e10;
-  parameter real P_A = 0.0;
-  parameter real P_B = 0.0;
-  parameter real RESIDUE = 0.0;
-  parameter real TRIP_ERR = 0.0;
-  parameter real ENC = 4.98e-15;
+  parameter real G_A = 9.6794e+10;
+  parameter real G_B = 9.6887e+10;
+  parameter real P_A = -0.0013802;
+  parameter real P_B = -0.0012182;
+  parameter real RESIDUE = 7.912e-06;
+  parameter real TRIP_ERR = -0.0008333;
+  parameter real ENC = 4.983e-15;
   parameter integer SEED = 1;
-  parameter real TD_ON_A = 1.13;
-  parameter real TD_OFF_A = 1.13;
-  parameter real TD_ON_B = 1.13;
-  parameter real TD_OFF_B = 1.13;
+  parameter real TD_ON_A = 1.178;
+  parameter real TD_OFF_A = 1.089;
+  parameter real TD_ON_B = 1.191;
+  parameter real TD_OFF_B = 1.098;
   parameter real WIN_LEAD = 0.26;
-  parameter real DEC_DELAY = 1.24;
+  parameter real DEC_DELAY = 1.238;
   parameter real AVDD = 3.3;
   parameter real DVDD = 1.2;
   parameter real VTHR = 0.1;   // th_p - th_n, V
