@@ -9,8 +9,11 @@ Each run goes through the corner's model header ($SIGNOFF_HEADER) and the cells'
 
 1. noise: benches/noise.sp and the window-weighted estimate (ilogate.noise), as the noise bench
    makes it: ENC, an estimate.
-2. comparator: benches/comparator.sp cut to its first three cases (thresholds -0.2, 1.1 and 0 V at
-   the lower threshold common mode): TRIP_ERR, the mean signed trip error, and DEC_DELAY.
+2. comparator: benches/comparator.sp cut to its first three cases (thresholds -0.2, 1.1 and 0 V, all
+   at the lower threshold common mode tcm_lo; the deck's case lines label the third tcm_hi, since
+   their label assumes all twelve cases): TRIP_ERR, the mean signed trip error, and DEC_DELAY;
+   trip_err_worst_mv, the largest |error|, 99 when a trip lies beyond the search's +-7 mV (the
+   comparator deck's convention).
 3. residue: benches/model_residue.sp, one integrator alone: RESIDUE.
 4. channel: benches/model_channel.sp, the whole channel over six windows: the pedestals (windows 0,
    1), the gains (windows 2, 3, 5 pC, over the model's own windows), the clk-to-window delays, and
@@ -124,6 +127,10 @@ def main(argv=None):
         # 2. comparator, three cases
         log = spicerun.run(comparator_deck(folder, CELLS), folder, header, netlist, "model_comparator")
         trip, trip_worst = modelfit.trip_error(log, COMPARATOR_CASES)
+        if trip is None or trip_worst >= 0.099:
+            print("comparator: a case's trip lies beyond the search's +-7 mV (trip_err_worst_mv = 99); "
+                  "TRIP_ERR is the mean of the cases found" + (", none: 0" if trip is None else ""))
+            trip = trip or 0.0
         (dec_delay,) = needed(spicerun.figures(log), ["dec_delay_ns"], "comparator")
         if not 0 < dec_delay < 6.25:
             raise modelfit.ModelError(f"the comparator run's dec_delay_ns = {dec_delay} is not a decision")

@@ -146,16 +146,21 @@ CASE = re.compile(r"^case\s+(\d+)\s+tcm_v = (\S+) vth_v = (\S+) trip_v = (\S+) e
 
 
 def trip_error(log, cases):
-    """Mean signed trip error (V) and the worst |error| (V) over the comparator run's case lines."""
+    """(mean signed trip error over the cases whose trip the search found, or None if none; worst
+    |error|) in volts, from the comparator run's case lines. A case whose trip lies beyond the search's
+    range reads err_mv = 99 in the deck (benches/comparator.sp), and the worst is then 0.099 V, as
+    that deck reports it."""
     found = CASE.findall(log)
     if len(found) != cases:
         raise ModelError(f"the comparator run printed {len(found)} case lines, not {cases}")
-    errors = []
+    errors, worst = [], 0.0
     for case, _tcm, vth, trip, err_mv in found:
         if float(err_mv) >= 99:
-            raise ModelError(f"comparator case {case}: no trip point found (err_mv = {err_mv})")
+            worst = 0.099
+            continue
         errors.append(float(trip) - float(vth))
-    return sum(errors) / len(errors), max(abs(e) for e in errors)
+        worst = max(worst, abs(errors[-1]))
+    return (sum(errors) / len(errors) if errors else None), worst
 
 
 def fit(figures, times, current, delays, lead, residue):

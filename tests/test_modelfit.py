@@ -121,12 +121,18 @@ def test_trip_error_is_the_mean_signed_error_and_its_worst():
     assert worst == pytest.approx(3e-3, abs=1e-9)
 
 
-def test_trip_error_fails_on_a_missed_case_or_a_wrong_count():
+def test_trip_error_fails_on_a_wrong_count():
     text = (CASES / "model_comparator.log").read_text()
     with pytest.raises(modelfit.ModelError, match="case lines"):
         modelfit.trip_error(text, 4)
-    with pytest.raises(modelfit.ModelError, match="no trip point"):
-        modelfit.trip_error(text.replace("err_mv = 3 ", "err_mv = 99 "), 3)
+
+
+def test_a_trip_beyond_the_search_reads_99_mv():
+    text = (CASES / "model_comparator.log").read_text()
+    mean, worst = modelfit.trip_error(text.replace("err_mv = 3 ", "err_mv = 99 "), 3)
+    assert mean == pytest.approx((-0.5e-3 - 1.5e-3) / 2, abs=1e-9) and worst == pytest.approx(0.099)
+    none = text.replace("err_mv = 0.5 ", "err_mv = 99 ").replace("err_mv = 1.5 ", "err_mv = 99 ").replace("err_mv = 3 ", "err_mv = 99 ")
+    assert modelfit.trip_error(none, 3) == (None, pytest.approx(0.099))
 
 
 # --- the comparison --------------------------------------------------------------------------
@@ -195,7 +201,8 @@ def run_model(tmp_path, stimulus_lines, windows, **params):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed"
     stim = tmp_path / "stim.txt"
     stim.write_text("\n".join(stimulus_lines) + "\n")
-    base = {"ENC": 0.0, "RESIDUE": 0.0, "P_A": 0.0, "P_B": 0.0, "G_A": 1e11, "G_B": 1e11}
+    base = {"ENC": 0.0, "RESIDUE": 0.0, "P_A": 0.0, "P_B": 0.0, "G_A": 1e11, "G_B": 1e11,
+            "TD_ON_A": 1.1, "TD_OFF_A": 1.1, "TD_ON_B": 1.1, "TD_OFF_B": 1.1, "WIN_LEAD": 0.26}
     base.update(params)
     return modelfit.read_model_output(model_bench.run_model(tmp_path, base, stim, windows), windows)
 

@@ -43,7 +43,8 @@ A's first window has closed.
 From `signoff run signoff/ilogate.toml` on this commit's circuits, 2026-12-24 (typical corner tt:
 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and ff_cold of the locked limits); the
 comparator's four rows from `signoff sim` of its bench at each corner after its steps were limited
-to 0.1 ns (doc/failures.md F27), the same day. The channel's configuration ends SIGNOFF OPEN (every
+to 0.1 ns (doc/failures.md F27), the same day; model_agreement from `signoff sim signoff/ilogate.toml
+model` at each corner (the model bench, 2026-12-24; not yet in a whole `signoff run`). The channel's configuration ends SIGNOFF OPEN (every
 failure stands on signoff/pending; the planted circuit fault is caught), the two drawn blocks'
 configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench
 simulates the drawn preamp's and integrator's extracted netlists (`make pex`: signoff's
@@ -67,7 +68,7 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | met |
 | supply_current | 12 mA | 10.57 mA | tt only | extracted | met |
 | startup | 0 windows | 0 | 0 (all four) | extracted | met |
-| model_agreement | 3 % | not built | - | - | pending |
+| model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | met (`signoff sim`, below) |
 | logic_bench, logic_reset | 0 | not built | - | - | pending |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 | not built | - | - | pending |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
@@ -84,6 +85,7 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | own: threshold_current | 1 uA | 0.32 uA | 0.42 uA (ss_cold) | schematic | met |
 | own: decision_delay | 3 ns | 1.24 ns | 1.91 ns (ss_hot) | schematic | met |
 | own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
+| own: model_trip_error | 5 mV | 1.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met (`signoff sim`) |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | met |
 
@@ -96,7 +98,10 @@ The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml):
 the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator
 53,359 um2 (`signoff run`, 2026-12-24); the layout fault (one preamp pair unit on the other side's
 collector bus) is caught by LVS, and the channel's circuit fault (B's reset on A's lines) by
-function_tt. The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
+function_tt. The second circuit fault, a digit slip in a matched resistor of the comparator's
+threshold pair (tests/faults/comparator_retn_digits.patch), moves the model's fitted trip error
+from -0.83 to +5.25 mV and is caught by model_trip_error (8.1 mV at tt; `signoff sim` of the
+model bench on a patched copy, 2026-12-24; not yet run by `signoff run`'s fault check). The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
 outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 ns at tt, 1.81 to
 1.83 ns at ss_hot, 1.74 to 1.75 ns at ss_cold, 0.78 to 0.79 ns at ff_cold, A and B within 20 ps
 (extracted, the `signoff run` above). Referred to the pins, the integrator's window leads the
@@ -107,6 +112,32 @@ the same 30 seeds it read 7.58 mV sigma against 7.57, each sample within 0.12 mV
 pedestal-channel`, schematic views, 2026-12-24). signoff/pending lists every row and part that is
 not met or not built, with its reason; CI prints it. The design failures met on the way are in
 doc/failures.md.
+
+### The real-number model
+
+model/ilogate_channel.sv models the channel in its equations (architecture section 5): per path,
+the held value V = G * Q + P + n + RESIDUE * (V_previous - P), with Q the pin charge inside the
+path's window (the clk edge that the real sequencer, rtl/ilogate_seq.sv, gives plus the fitted
+clk-to-switch delay, less a window lead), n a seeded normal draw from the estimated ENC, and the
+comparator's decision against the threshold at the strobe with its trip error; hit and hit_win come
+from the sequencer. The command bench `model` (ilogate/model_bench.py) fits it at each corner from
+its own runs (the noise estimate, three comparator cases, one integrator's reset, a six-window
+channel transient: 5 pC windows for the gains, 2 pC windows to check), then runs it in Icarus on
+that transient's pin currents. Fitted at each corner (`signoff sim signoff/ilogate.toml model`,
+drawn preamp and integrator extracted as the bench reads from its netlist, 2026-12-24):
+
+| Corner | G_A, G_B (uV/fC) | P_A, P_B (mV) | RESIDUE (ppm) | TRIP_ERR (mV) | ENC (fC, estimate) | gain_err_pct (without the noise draw) |
+|---|---|---|---|---|---|---|
+| tt | 96.79, 96.89 | -1.38, -1.22 | 7.9 | -0.83 | 4.98 | 0.64 (0.46) |
+| ss_hot | 83.56, 83.74 | -1.09, -0.92 | -74 | -0.83 | 5.72 | 0.93 (0.72) |
+| ss_cold | 90.23, 90.38 | -1.16, -1.00 | -30 | -0.51 | 4.54 | 0.82 (0.66) |
+| ff_cold | 112.46, 112.47 | -1.68, -1.51 | 2.8 | -1.50 | 4.50 | 0.45 (0.28) |
+
+The gains are fitted on the same run that the agreement is judged on, so gain_err_pct tests the
+model's own windowing of the pin charge, its linearity from 5 to 2 pC, its pedestals and residue
+and its noise draw, not an independent prediction of the gain. The window lead (0.26 ns) is not
+fitted at each corner: it is the mean of the opening and closing leads found at tt on the schematic
+(doc/failures.md F21). `make record` writes doc/pedestal_record.md (10,000 windows of pedestal).
 
 ## Commands
 
@@ -128,6 +159,7 @@ Outside CI:
     make pex               # build/pex/*.spice: the drawn blocks' extracted netlists as the benches use them
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
+    make record            # fits the model at tt and records 10,000 pedestal windows (doc/pedestal_record.md)
 
 ## Bench CPU time
 
@@ -149,6 +181,7 @@ starts from the channel's DC operating point.
 | pedestal (30 samples) | 131 ns each | 26 to 40 s a sample | tt only | | |
 | supply | 125 ns | 1 min 20 s | tt only | | |
 | noise (command) | operating points, .noise | 28 s | tt only | | |
+| model (command) | noise, 3 comparator cases, one integrator's reset, 6 channel windows (about 200 ns), Icarus | 2 min 29 s | 2 min 25 s | 2 min 30 s | 2 min 26 s |
 
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
 took three to six times longer (doc/failures.md F25, F27).
@@ -192,5 +225,10 @@ The documents the project grew from, cited by title and section; none is copied 
 - signoff/: the channel's configuration (ilogate.toml), the locked limits' copy, the drawn blocks'
   analog configurations (ilogate_preamp.toml, ilogate_integrator.toml) and the pending list;
   signoff/crossings and signoff/checks hold the configurations run outside CI.
+- model/: the real-number channel model (ilogate_channel.sv, with rtl/ilogate_seq.sv inside) and the
+  testbench that the model bench and `make record` run in Icarus (ilogate_channel_tb.sv);
+  ilogate/model_bench.py (the command bench model), modelfit.py (its fits and comparison) and
+  model_record.py (the pedestal record).
 - doc/design_review.rst (the plan's reviews and how each case is covered), doc/failures.md,
-  doc/gain.md (the gain term by term), doc/crossings.md.
+  doc/gain.md (the gain term by term), doc/crossings.md, doc/pedestal_record.md (generated by
+  `make record`).
