@@ -132,7 +132,14 @@ def main(argv=None):
                   "TRIP_ERR is the mean of the cases found" + (", none: 0" if trip is None else ""))
             trip = trip or 0.0
         (dec_delay,) = needed(spicerun.figures(log), ["dec_delay_ns"], "comparator")
-        if not 0 < dec_delay < 6.25:
+        model_dec_delay = dec_delay
+        if dec_delay >= 99:
+            # The comparator deck's flag for a wrong or moving decision (it follows a trip beyond the
+            # search's range): printed as read; the model's dec then follows the strobe by 3 ns.
+            print("comparator: dec_delay_ns = 99, a wrong or moving decision (the comparator deck's "
+                  "convention); the model's DEC_DELAY is set to 3 ns")
+            model_dec_delay = 3.0
+        elif not 0 < dec_delay < 6.25:
             raise modelfit.ModelError(f"the comparator run's dec_delay_ns = {dec_delay} is not a decision")
 
         # 3. residue, one integrator
@@ -155,7 +162,7 @@ def main(argv=None):
                   "RESIDUE": residue, "TRIP_ERR": trip, "ENC": enc * 1e-15, "SEED": seed,
                   "TD_ON_A": delays["A"][0] * 1e9, "TD_OFF_A": delays["A"][1] * 1e9,
                   "TD_ON_B": delays["B"][0] * 1e9, "TD_OFF_B": delays["B"][1] * 1e9,
-                  "WIN_LEAD": WIN_LEAD * 1e9, "DEC_DELAY": dec_delay, "AVDD": avdd, "DVDD": dvdd}
+                  "WIN_LEAD": WIN_LEAD * 1e9, "DEC_DELAY": model_dec_delay, "AVDD": avdd, "DVDD": dvdd}
         (folder / "model_params.txt").write_text(
             f"# model parameters fitted by python3 -m ilogate.model_bench at {corner}; views: " +
             ", ".join(f"{c} {v}" for c, v in views.items()) + "\n" +

@@ -100,8 +100,9 @@ the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2
 collector bus) is caught by LVS, and the channel's circuit fault (B's reset on A's lines) by
 function_tt. The second circuit fault, a digit slip in a matched resistor of the comparator's
 threshold pair (tests/faults/comparator_retn_digits.patch), moves the model's fitted trip error
-from -0.83 to +5.25 mV and is caught by model_trip_error (8.1 mV at tt; `signoff sim` of the
-model bench on a patched copy, 2026-12-24; not yet run by `signoff run`'s fault check). The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
+from -0.83 to +5.25 mV at tt and is caught by model_trip_error at every corner (8.1 mV at tt and
+ff_cold; 99 at ss_hot and ss_cold, where the -0.2 V case trips beyond the search's 7 mV; `signoff
+sim` of the model bench on a patched copy, 2026-12-24; not yet run by `signoff run`'s fault check). The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
 outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 ns at tt, 1.81 to
 1.83 ns at ss_hot, 1.74 to 1.75 ns at ss_cold, 0.78 to 0.79 ns at ff_cold, A and B within 20 ps
 (extracted, the `signoff run` above). Referred to the pins, the integrator's window leads the
