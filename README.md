@@ -69,7 +69,7 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | supply_current | 12 mA | 10.57 mA | tt only | extracted | met |
 | startup | 0 windows | 0 | 0 (all four) | extracted | met |
 | model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | met (`signoff sim`, below) |
-| logic_bench, logic_reset | 0 | not built | - | - | pending |
+| logic_bench, logic_reset | 0 | 0, 0 | no corners | model and RTL (Icarus) | met (`signoff sim signoff/ilogate.toml seqbench`, 2026-12-24) |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | setup 0.948 ns, hold 0.126 ns, 0 violations (slow and fast Liberty) | routed (ORFS) | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
