@@ -324,10 +324,18 @@ accumulated over frequency, with the reset kT/C and the total (an estimate, tt).
 The phase slots of architecture section 2, where strobe and the hit update fall, and the
 clk-to-window delay of each path at each corner (channel bench).
 
+## Pedestal record of the real-number model
+
+`make record` (doc/pedestal_record.md, generated, 2026-12-24): the model fitted at tt by the model
+bench records 10,000 windows with no input. A: -1.388 mV mean, 0.483 mV sigma; B: -1.230 mV, 0.479
+mV; A - B: -0.158 mV, 0.678 mV. The spread is the model's estimated noise alone; the pedestal
+difference from mismatch is the transistors' row pedestal_mismatch (7.58 mV sigma over 30 samples),
+not in the model.
+
+![Pedestal record](pedestal_record.png)
+
 ## Pending
 
-- The model's 10,000-window pedestal record (`make record`, doc/pedestal_record.md and its PNG) is
-  not yet shown here; it holds the estimated noise only, no mismatch.
 - vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): open after three recorded
   attempts each (doc/failures.md F22 to F22d).
 - ENC by contributor: the noise bench writes no per-device spectrum.
