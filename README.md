@@ -40,13 +40,11 @@ A's first window has closed.
 
 ## Results
 
-From `signoff run signoff/ilogate.toml` on this commit's circuits, 2026-12-24 (typical corner tt:
-3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and ff_cold of the locked limits); the
-comparator's four rows from `signoff sim` of its bench at each corner after its steps were limited
-to 0.1 ns (doc/failures.md F27), the same day; model_agreement from `signoff sim signoff/ilogate.toml
-model` at each corner (the model bench, 2026-12-24; not yet in a whole `signoff run`). The channel's configuration ends SIGNOFF OPEN (every
-failure stands on signoff/pending; the planted circuit fault is caught), the two drawn blocks'
-configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench
+From `signoff run` on every configuration in signoff/ in .ci/run on a clean clone of this
+repository, 2026-12-24 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
+ff_cold of the locked limits). The channel's configuration ends SIGNOFF OPEN (every failure stands
+on signoff/pending: vbc_pulses and vce_startup; its three planted faults are caught), the two drawn
+blocks' configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench
 simulates the drawn preamp's and integrator's extracted netlists (`make pex`: signoff's
 extraction with selft=0 put back and each transistor's parallel fingers written as one device,
 doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as schematics:
@@ -68,8 +66,8 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | met |
 | supply_current | 12 mA | 10.57 mA | tt only | extracted | met |
 | startup | 0 windows | 0 | 0 (all four) | extracted | met |
-| model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | met (`signoff sim`, below) |
-| logic_bench, logic_reset | 0 | 0, 0 | no corners | model and RTL (Icarus) | met (`signoff sim signoff/ilogate.toml seqbench`, 2026-12-24) |
+| model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0, 0 | no corners | model and RTL (Icarus) | met |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | setup 0.948 ns, hold 0.126 ns, 0 violations (slow and fast Liberty) | routed (ORFS) | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
@@ -85,7 +83,7 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | own: threshold_current | 1 uA | 0.32 uA | 0.42 uA (ss_cold) | schematic | met |
 | own: decision_delay | 3 ns | 1.24 ns | 1.91 ns (ss_hot) | schematic | met |
 | own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
-| own: model_trip_error | 5 mV | 1.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met (`signoff sim`) |
+| own: model_trip_error | 5 mV | 1.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | met |
 
@@ -102,7 +100,9 @@ function_tt. The second circuit fault, a digit slip in a matched resistor of the
 threshold pair (tests/faults/comparator_retn_digits.patch), moves the model's fitted trip error
 from -0.83 to +5.25 mV at tt and is caught by model_trip_error at every corner (8.1 mV at tt and
 ff_cold; 99 at ss_hot and ss_cold, where the -0.2 V case trips beyond the search's 7 mV; `signoff
-sim` of the model bench on a patched copy, 2026-12-24; not yet run by `signoff run`'s fault check). The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
+sim` of the model bench on a patched copy, 2026-12-24; caught by `signoff run`'s fault check in the CI run
+above). The logic fault (strobe one slot early,
+tests/faults/seq_strobe_one_slot_early.patch) is caught by logic_bench. The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
 outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 ns at tt, 1.81 to
 1.83 ns at ss_hot, 1.74 to 1.75 ns at ss_cold, 0.78 to 0.79 ns at ff_cold, A and B within 20 ps
 (extracted, the `signoff run` above). Referred to the pins, the integrator's window leads the
@@ -204,12 +204,11 @@ starts from the channel's DC operating point.
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
 took three to six times longer (doc/failures.md F25, F27).
 
-The whole of .ci/run (tests, `signoff run` on the three configurations with their faults, the
-pending list) took 18 min 56 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
-commit before the one that recorded it), every bench on the extracted views; its figures and
-verdicts are those of the results table (the channel SIGNOFF OPEN with the circuit fault caught,
-both drawn blocks SIGNOFF PASS with the layout fault caught). The schematic-only CI of the
-previous landing took 16 min 35 s.
+The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults,
+the pending list) took 21 min 23 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
+commit before the one that recorded it), every bench on the extracted views, with the model,
+seqbench and seqflow benches; its figures and verdicts are those of the results table. Before the
+model and the logic's benches it took 18 min 56 s, and 16 min 35 s with schematic views only.
 
 ## References
 

@@ -340,5 +340,10 @@ not in the model.
   attempts each (doc/failures.md F22 to F22d).
 - ENC by contributor: the noise bench writes no per-device spectrum.
 - The split of the avdd current by block: no run yet (the cells' design values stand in).
-- The comparator's offset from mismatch (architecture section 3 asks it reported): no run of it is
-  recorded in doc/ or the README.
+- The comparator's offset from mismatch (architecture section 3 asks it reported, 5 mV sigma
+  budgeted): not measured. The comparator bench with 30 fixed-seed mismatch samples at tt (`signoff
+  sim signoff/ilogate.toml comparator --corner tt --samples 30`, 2026-12-24) found every trip point
+  within its search's +-7 mV in 24 samples and some beyond it in 6 (all 12 cases in 4 of them), so
+  the bench, built for the systematic trip error, cannot give the offset's sigma; the fraction beyond
+  7 mV suggests about 5 to 6 mV sigma (an estimate from a count, not a measurement). A bench with a
+  wider search is to come.
