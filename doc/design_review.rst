@@ -74,7 +74,8 @@ First round (R1 to R8)
      - degrades margin, possible function failure at ff_cold
      - The comparator holds dec in an SR latch until the next strobe; the logic samples it one
        slot after the strobe edge.
-     - channel bench at ff_cold (row function); logic bench (pending, not built yet).
+     - channel bench at ff_cold (row function); logic bench (benches/seqbench.sv, row logic_bench):
+       hit read one slot after each strobe, 0 failures (clean-clone CI, 2026-12-24).
    * - R7
      - The kit draws 10% sigma of npn area per instance whatever Nx is; one instance per side gives
        28 mV sigma between paths against 12.
@@ -111,8 +112,10 @@ Second reading of the plan
      - function for users; no bench can see it
      - Specified at the sequencer and the top level: rst_n is sampled on rising clk edges; the
        first rising edge that samples it high opens A's first window and must be a beam-clock edge.
-     - every whole-channel bench releases rst_n half a slot before that edge; the test of all four
-       release phases belongs to the logic bench, not built yet (signoff/pending, seqbench).
+     - every whole-channel bench releases rst_n half a slot before that edge; the logic bench
+       (benches/seqbench.sv, row logic_bench) releases it at each of the four beam phases and checks
+       that the first edge that samples it high opens A's window: 0 failures (clean-clone CI,
+       2026-12-24).
    * - S2
      - vrefin is held by a feedback regulator whose phase margin no row checked; a ringing vrefin is
        common to both inputs and passes gain, residue and function.
@@ -120,7 +123,7 @@ Second reading of the plan
      - Own row: phase margin of the vrefin loop, 60 degrees or more at every corner, with both
        input networks connected, at rest and sourcing 3 mA.
      - stability bench, pm_vrefin_deg (own row pm_vrefin): 71.1 deg at tt, 68.5 deg at ff_cold
-       (the lower of rest and 3 mA), schematic, clean-clone CI run, 2026-12-24.
+       (the lower of rest and 3 mA), extracted preamp and integrator, clean-clone CI, 2026-12-24.
    * - S3
      - The pulse is timed from the clk edge but the switches move later; with 1 ns of delay the
        first 2.5 pC of the residue bench's 4 ns pulse would go into the other integrator while the
@@ -129,17 +132,18 @@ Second reading of the plan
      - Windows are measured between the edges of the S_int control lines at avdd/2 at the switches;
        the residue pulse reaches the pins 3 ns after the clk edge (1.5 ns split the pulse at ss_hot, doc/failures.md F10); the bench prints the charge
        that the tested window received.
-     - residue bench, q_tested_pc (own row residue_charge, at least 9.9 pC): 10.0 pC at tt,
-       schematic, 2026-12-23; gain, linearity, channel and startup measure every window between
-       its switch edges.
+     - residue bench, q_tested_pc (own row residue_charge, at least 9.9 pC): 10.0 pC at tt, at
+       least 9.997 pC at every corner (extracted, clean-clone CI, 2026-12-24); gain, linearity,
+       channel and startup measure every window between its switch edges, and their pulses now
+       reach the pins 3 ns after the clk edge too (doc/failures.md F21, attempt 3).
    * - S4
      - After reset, B is strobed and reported in slot 1-2 although it has integrated nothing: with
        a negative pedestal and a negative threshold, a false hit after every reset.
      - false trigger after reset
      - ilogate_seq makes no strobe and no hit update until A's first window has closed.
-     - startup bench, early_strobes (own row startup_early_strobes): 0 at tt, schematic,
-       2026-12-23; the logic bench's negative-threshold case is not built yet (signoff/pending,
-       seqbench).
+     - startup bench, early_strobes (own row startup_early_strobes): 0 at every corner; the logic
+       bench's negative-threshold trial (-0.1 V from reset): no hit before A's first window is
+       decided, 0 failures (row logic_bench, clean-clone CI, 2026-12-24).
 
 Review of the first cut (C1 to C8)
 ----------------------------------
