@@ -198,6 +198,7 @@ starts from the channel's DC operating point.
 | pedestal (30 samples) | 131 ns each | 26 to 40 s a sample | tt only | | |
 | supply | 125 ns | 1 min 20 s | tt only | | |
 | noise (command) | operating points, .noise | 28 s | tt only | | |
+| seqbench (command) | Icarus, 4 reset trials of 48 windows (about 4.8 us) | under 1 s (`sh benches/seqbench.sh`, 2026-12-24) | no corners | | |
 | seqflow (command) | ORFS, synthesis to final report | 50 s (`signoff sim`) | no corners | | |
 | model (command) | noise, 3 comparator cases, one integrator's reset, 6 channel windows (about 200 ns), Icarus | 2 min 29 s | 2 min 25 s | 2 min 30 s | 2 min 26 s |
 
