@@ -22,6 +22,9 @@
 * its resistance; its .noise density at 10 MHz (rt_noise_v) against the hand value sqrt(4kTR): the
 * command prints rppd_noise_ratio = rt_noise_v^2 / 4kTR, 1 if the kit's rppd makes its thermal noise
 * in .noise.
+* ENC by contributor: the last .noise keeps a summary point count of 1, so its plot also holds each
+* device's output density and its parts; the whole plot goes to noise_contrib.raw (ASCII rawfile,
+* about 37 MB at tt), which the command splits by block, device kind and npn mechanism.
 * SPARSE 1.3 for this deck whatever the configuration selects: KLU breaks .noise (a later .options
 * line wins).
 .options sparse
@@ -96,9 +99,12 @@ let gain_v_per_c = abs(vd)*2*pi*1e6
 * enters only the reset switches' kT/C term (0.55 fC of the 4.6 fC estimate at tt).
 let cf_farad = 3e-12
 set gainv = "$&gain_v_per_c"
-noise v(xc.a_p, xc.a_n) ipmt dec 20 1e3 1e9
+noise v(xc.a_p, xc.a_n) ipmt dec 20 1e3 1e9 1
 setplot noise3
 wrdata noise_spectrum.txt inoise_spectrum
+set filetype=ascii
+write noise_contrib.raw
+set filetype=binary
 echo "op_ok = $opv"
 echo "gain_v_per_c = $gainv"
 echo "cf_farad = 3e-12"

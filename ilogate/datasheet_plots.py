@@ -13,8 +13,9 @@ Plots, each a small PNG whose footer names the run and the files that made it:
 - datasheet_gain.png: conversion_gain of paths A and B at each corner (values.csv), with the limits.
 - datasheet_inl.png: the linearity bench's windows, V - gQ against the window charge with the row's
   allowance, each path and corner (its run.log: the vectors q_pc and vv that it prints).
-- datasheet_noise.png: the noise bench's input-referred spectrum, the 25 ns window's weight and the
-  estimate accumulated over frequency (noise_spectrum.txt, the figures of command.log).
+- datasheet_noise.png: the noise bench's input-referred spectrum, the 25 ns window's weight, the
+  estimate accumulated over frequency and the ENC by contributor (by block and the npns' by
+  mechanism) (noise_spectrum.txt, the figures of command.log).
 - datasheet_timing.png: the phase slots of architecture section 2 and the channel bench's
   clk-to-window delay at each corner (window_delay_ns in its run.log).
 
@@ -180,6 +181,19 @@ def noise_figures(path):
             raise DatasheetError(f"{path}: no {name}")
         figures[name] = found[-1]
     return figures
+
+
+def noise_contributors(path):
+    """{'block': {name: fC}, 'npn': {mechanism: fC}} of the noise bench's command.log
+    (enc_block_NAME_fc, enc_npn_NAME_fc: the estimate's spectral part by contributor)."""
+    text = Path(path).read_text(errors="replace")
+    found = {}
+    for table in ("block", "npn"):
+        entries = {key: float(value) for key, value in re.findall(rf"^enc_{table}_(\w+?)_fc = (\S+)$", text, re.M)}
+        if not entries:
+            raise DatasheetError(f"{path}: no enc_{table}_*_fc figures (the ENC by contributor)")
+        found[table] = entries
+    return found
 
 
 def extracted_cells(path):
@@ -375,8 +389,10 @@ def plot_noise(run, out, label, window=25e-9):
     except noise.SpectrumError as error:
         raise DatasheetError(str(error)) from None
     figures = noise_figures(log)
+    parts = noise_contributors(log)
     plt = _pyplot()
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True)
+    fig, (top, bottom, bars) = plt.subplots(3, 1, figsize=(6.0, 6.8), gridspec_kw={"height_ratios": [1, 1, 0.9]})
+    bottom.sharex(top)
     fs = [f for f, _ in points]
     top.loglog(fs, [a * 1e12 for _, a in points], color="tab:blue", label="input-referred density")
     top.set_ylabel("pA/sqrt(Hz)", color="tab:blue")
@@ -399,6 +415,17 @@ def plot_noise(run, out, label, window=25e-9):
     bottom.set_ylabel("ENC, fC rms")
     bottom.set_xlabel("frequency, Hz")
     bottom.legend(fontsize=6, loc="upper left")
+    # ENC by contributor: the spectral part by block, and the npns' part by mechanism (each
+    # window-weighted like the whole; they add in quadrature).
+    rows = [(f"block: {k.replace('_', ' ')}", v) for k, v in sorted(parts["block"].items(), key=lambda kv: kv[1])]
+    rows += [(f"npn: {k.replace('_', ' ')}", v) for k, v in sorted(parts["npn"].items(), key=lambda kv: kv[1])]
+    bars.barh(range(len(rows)), [v for _, v in rows],
+              color=["tab:blue" if n.startswith("block") else "tab:purple" for n, _ in rows])
+    bars.set_yticks(range(len(rows)), [n for n, _ in rows], fontsize=6)
+    for k, (_, v) in enumerate(rows):
+        bars.text(v, k, f" {v:.2f}", va="center", fontsize=5.5)
+    bars.set_xlabel("ENC by contributor, fC rms (spectral part; groups add in quadrature)", fontsize=7)
+    bars.tick_params(axis="x", labelsize=6)
     _footer(fig, label, [spectrum, log])
     return _save(fig, Path(out) / "datasheet_noise.png")
 

@@ -79,3 +79,53 @@ def test_command_exits_nonzero_on_a_garbled_file():
     assert done.returncode != 0
     assert "enc_fc" not in done.stdout
     assert "failed" in done.stderr
+
+
+# ENC by contributor (noise.read_raw, noise.contributions). tests/cases/noise_contrib_three_points.raw
+# is written by hand: a white spectrum (1 pA/sqrt(Hz) at the input, 2 uV/sqrt(Hz) at the output)
+# split 3/4 into an npn of the preamp (its base and collector shot a half each) and 1/4 into a
+# resistor of integrator A.
+BLOCKS = [("xc.xpre.", "preamp"), ("xc.xinta.", "integrator_a")]
+WHOLE_FC = math.sqrt(1e-24 * T / 2) / 1e-15
+
+
+def raw_case():
+    return noise.read_raw(CASES / "noise_contrib_three_points.raw")
+
+
+def test_raw_names_keep_their_spaces():
+    names, rows = raw_case()
+    assert names[3] == "onoise_n.xc.xinta.x7.nr1_body thermal noise"
+    assert len(rows) == 3 and rows[2][0] == 1e10
+
+
+def test_contributions_split_a_white_spectrum_by_power():
+    result = noise.contributions(*raw_case(), BLOCKS, T, 1e3, 1e10)
+    assert result["spectrum_fc"] == pytest.approx(WHOLE_FC, rel=0.01)
+    assert result["block"]["preamp"] == pytest.approx(WHOLE_FC * math.sqrt(0.75), rel=0.01)
+    assert result["block"]["integrator_a"] == pytest.approx(WHOLE_FC * math.sqrt(0.25), rel=0.01)
+    assert result["kind"] == pytest.approx({"npn": WHOLE_FC * math.sqrt(0.75), "resistor": WHOLE_FC / 2}, rel=0.01)
+    assert result["npn"]["base_shot"] == pytest.approx(result["npn"]["collector_shot"], rel=1e-9)
+    assert result["sum_fc"] == pytest.approx(result["spectrum_fc"], rel=0.01)
+    assert "enc_block_preamp_fc = " in noise.contribution_report(result)
+
+
+def test_a_device_left_out_of_the_sum_fails():
+    names, rows = raw_case()
+    rows = [row[:4] + [0.0, 0.0, 0.0] + row[7:] for row in rows]
+    with pytest.raises(noise.SpectrumError, match="not the spectrum"):
+        noise.contributions(names, rows, BLOCKS, T, 1e3, 1e10)
+
+
+def test_an_unknown_npn_part_fails():
+    names, rows = raw_case()
+    names = names[:6] + ["onoise_q.xc.xpre.x1.qnpn13g2_new"] + names[7:]
+    with pytest.raises(noise.SpectrumError, match="no known mechanism"):
+        noise.contributions(names, rows, BLOCKS, T, 1e3, 1e10)
+
+
+def test_a_short_rawfile_fails(tmp_path):
+    text = (CASES / "noise_contrib_three_points.raw").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(noise.SpectrumError, match="values for 8 variables"):
+        noise.read_raw(tmp_path / "short.raw")
