@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow datasheet-plots record clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel supply-blocks seqflow datasheet-plots record clean
 
 all: channel
 
@@ -81,6 +81,12 @@ crossings: seq layout pex
 pedestal-channel: seq layout pex
 	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
 	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
+
+# The avdd and dvdd current of each block (outside CI), for the datasheet: the supply bench's
+# transient with a 0 V sense source in each block's supply pins (ilogate/supply_blocks.py); the
+# command fails unless the blocks add up to the supply sources.
+supply-blocks: seq layout pex
+	signoff sim signoff/checks/ilogate_supply_blocks.toml supply_blocks --corner tt -j 1 --out build/supply_blocks
 
 # The sequencer through the kit's stock OpenROAD flow (outside CI; CI runs it as the bench seqflow):
 # the bench's own command, writing build/seqflow/orfs/ and printing its three figures.

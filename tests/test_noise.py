@@ -81,7 +81,7 @@ def test_command_exits_nonzero_on_a_garbled_file():
     assert "failed" in done.stderr
 
 
-# ENC by contributor (noise.read_raw, noise.contributions). tests/cases/noise_contrib_three_points.raw
+# ENC by contributor (noise.read_raw, noise.contributions). tests/cases/noise_contrib_three_points_raw.txt
 # is written by hand: a white spectrum (1 pA/sqrt(Hz) at the input, 2 uV/sqrt(Hz) at the output)
 # split 3/4 into an npn of the preamp (its base and collector shot a half each) and 1/4 into a
 # resistor of integrator A.
@@ -90,7 +90,7 @@ WHOLE_FC = math.sqrt(1e-24 * T / 2) / 1e-15
 
 
 def raw_case():
-    return noise.read_raw(CASES / "noise_contrib_three_points.raw")
+    return noise.read_raw(CASES / "noise_contrib_three_points_raw.txt")
 
 
 def test_raw_names_keep_their_spaces():
@@ -125,7 +125,7 @@ def test_an_unknown_npn_part_fails():
 
 
 def test_a_short_rawfile_fails(tmp_path):
-    text = (CASES / "noise_contrib_three_points.raw").read_text().splitlines()
+    text = (CASES / "noise_contrib_three_points_raw.txt").read_text().splitlines()
     (tmp_path / "short.raw").write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(noise.SpectrumError, match="values for 8 variables"):
         noise.read_raw(tmp_path / "short.raw")

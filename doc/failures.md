@@ -633,3 +633,23 @@ named.
   flow/config.mk; the flow then ran to its final report: setup slack 0.948 ns, hold slack 0.126 ns,
   0 routing violations (`signoff sim signoff/ilogate.toml seqflow --out build/sim/seqflow`,
   2026-12-24). A grid of its own would allow a smaller block; the platform's is kept as it is.
+
+## F30. The supply-by-block bench had no operating point under KLU; a test case lost to .gitignore
+
+- Symptom: the first run of the supply-by-block bench (`make supply-blocks`, signoff sim at tt,
+  2026-12-24) stopped before its transient: "Warning: singular matrix: check node
+  xdut.xcore.xintb.ri_n", dynamic and true gmin stepping and source stepping failed, "Transient op
+  failed". The supply bench, the same circuit without the 0 V sense sources, converges at once
+  (dynamic gmin stepping). Its second run failed the bench's own check: the rewrite had also put a
+  sense into ilogate's xcore, which the deck does not measure. Separately, a fresh checkout failed 5
+  tests of tests/test_noise.py: their hand-written rawfile case had never been committed, since
+  .gitignore keeps out *.raw (waveforms).
+- Cause: the sense sources add a branch row a block, and KLU's ordering with them led gmin stepping
+  into a singular matrix at an integrator input node; the design's point itself is unchanged (the
+  same deck under Sparse 1.3 finds it). The rewrite treated the core instance like a block.
+- Fix: benches/supply_blocks.sp runs under `.options sparse`, as the noise and comparator decks do;
+  the rewrite leaves an instance of a level (xcore) as it is. Run (signoff sim
+  signoff/checks/ilogate_supply_blocks.toml supply_blocks --corner tt, preamp and integrator
+  extracted, 2026-12-24): iavdd 10.568 mA, as the supply bench's 10.568 mA, and the blocks add up to
+  it. The rawfile case is now tests/cases/noise_contrib_three_points_raw.txt, written again by hand
+  from the tests' own description (same three points and split).
