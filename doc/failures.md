@@ -652,4 +652,4 @@ named.
   signoff/checks/ilogate_supply_blocks.toml supply_blocks --corner tt, preamp and integrator
   extracted, 2026-12-24): iavdd 10.568 mA, as the supply bench's 10.568 mA, and the blocks add up to
   it. The rawfile case is now tests/cases/noise_contrib_three_points_raw.txt, written again by hand
-  from the tests' own description (same three points and split).
+  from the tests' own description (three points, the same 3/4 npn and 1/4 resistor split).
