@@ -138,7 +138,7 @@ The channel's configuration ends SIGNOFF OPEN (every failure stands on signoff/p
 drawn blocks' configurations SIGNOFF PASS. The noise row is an estimate from .noise weighted by the
 window (ngspice has no periodic noise analysis and its devices are silent in transient), not a
 measurement. The model's record of 10,000 windows of pedestal, which the specification asks of the
-real-number model, is not made yet: no figure stands for it here.
+real-number model, is in the section "Pedestal record of the real-number model" below (`make record`).
 
 ## Timing
 
@@ -233,13 +233,39 @@ the input-referred spectrum weighted by the 25 ns window |sin(pi f T)/(pi f)|^2 
 (ilogate/noise.py). Below 1 kHz the window-to-window pedestal tracking is assumed to remove the
 noise. The spectrum is taken by .noise at the integrate state's small-signal point with the reset
 state's DC point (architecture section 6, noise method); it is an estimate, not a periodic noise
-analysis. The noise bench writes the total input-referred spectrum only, not one spectrum a
-device: the ENC by contributor is not a run yet. The plan's hand budget by contributor
-(architecture section 5, design values, not runs) was: terminations 2.75 fC, preamp pair 3.3 fC,
-R_L + R_in 1.6 fC, FDA 0.9 fC, reset kT/C 0.5 fC, 1/f above 1 kHz 0.5 fC, root sum 4.7 fC.
+analysis.
 
-The plot [datasheet_noise.png](datasheet_noise.png) shows the spectrum, the window's weight and the
-estimate accumulated from 1 kHz up to each frequency (`signoff sim signoff/ilogate.toml noise
+### ENC by contributor
+
+The noise bench splits the spectrum's 4.95 fC by device (ngspice's .noise with a summary point
+count writes each device's output-noise density; ilogate/noise.py refers each group to the input and
+weights it by the window like the whole spectrum, and fails unless the devices add up to the total
+output noise and the groups to the spectrum's ENC). Run: `signoff sim signoff/ilogate.toml noise
+--corner tt`, 2026-12-24, preamp and integrator extracted. The groups add in quadrature; reset kT/C
+(0.54 fC) is apart from them.
+
+| By block | ENC (fC rms) | By device kind | ENC (fC rms) | npn, by mechanism | ENC (fC rms) |
+|---|---|---|---|---|---|
+| ilogate_preamp | 4.15 | resistors | 4.27 | collector shot | 1.31 |
+| ilogate_integrator, the integrating path (A) | 2.70 | MOS | 1.90 | base resistance | 0.86 |
+| rest of the channel (vrefin, mux, comparator, logic) | 0.07 | npn | 1.65 | series resistances | 0.40 |
+| ilogate_bias | 0.05 | | | base shot | 0.30 |
+| ilogate_integrator, the path in reset (B) | 0.03 | | | flicker | 0.07 |
+| input line model | 0.005 | | | | |
+| quadrature sum | 4.95 | | | | |
+
+Inside the preamp: resistors 3.88 fC, npn 1.47 fC, MOS 0.10 fC. The two 50.1 ohm input
+terminations alone give about 2.88 fC by hand (4kT/R into each side, window T/2: a design estimate,
+not a run), so the terminations are the largest single contributor, as the plan's budget had it.
+The integrator's 2.70 fC is its R_in pair and FDA (the MOS share, 1.90 fC, is almost all there).
+The plan's hand budget by contributor (architecture section 5, design values, not runs) was:
+terminations 2.75 fC, preamp pair 3.3 fC, R_L + R_in 1.6 fC, FDA 0.9 fC, reset kT/C 0.5 fC, 1/f
+above 1 kHz 0.5 fC, root sum 4.7 fC; the run puts less on the npn pair (1.47 fC with its base
+resistance) and more on the resistors and the integrator's MOS devices. The stretch row (4 fC)
+stays missed: the terminations and the integrator's R_in and FDA together already give about 4 fC.
+
+The plot [datasheet_noise.png](datasheet_noise.png) shows the spectrum, the window's weight, the
+estimate accumulated from 1 kHz up to each frequency and the ENC by block and npn mechanism (`signoff sim signoff/ilogate.toml noise
 --corner tt`, 2026-12-24, drawn blocks extracted; the same 4.98 fC as the signoff run). The
 input-referred density is about 40 pA/sqrt(Hz) from 100 kHz to 100 MHz (184 at 1 kHz); the
 estimate reaches 1.0 fC by 1 MHz, 3.0 fC by 10 MHz, 4.17 fC by 32 MHz and 4.55 fC by 0.5 GHz. The
@@ -251,25 +277,29 @@ deck's sweep ends.
 ## Supply current
 
 Total at tt (supply bench, average over 100 ns with the clock running and no input; signoff run,
-extracted): **10.57 mA from avdd** against 12 mA. The split by block is the cells' stated quiescent
-currents (design values from their headers, not runs):
+extracted): **10.57 mA from avdd** against 12 mA, and 0.074 mA from the 1.2 V dvdd (the bench's
+idvdd_ma, not a row). The architecture's budget was 9.9 mA from avdd (section 5).
 
-| Block | avdd current, design value (tt) | Source |
+By block, from `make supply-blocks` (`signoff sim signoff/checks/ilogate_supply_blocks.toml
+supply_blocks --corner tt`, 2026-12-24, preamp and integrator extracted): the supply bench's circuit
+and transient with a 0 V sense source in each block's supply pins (ilogate/supply_blocks.py), the
+same 100 ns average; the command fails unless the blocks add up to the supply sources (they do, to
+0.1%). Its avdd total, 10.568 mA, equals the supply bench's.
+
+| Block | avdd (mA, tt) | dvdd (mA, tt) |
 |---|---|---|
-| ilogate_preamp | 4.0 mA (tail; its 40 uA diode is fed from ibp, counted in the bias) | cells/ilogate_preamp.spice |
-| ilogate_integrator x 2 | 2 x 2.28 = 4.56 mA | cells/ilogate_integrator.spice |
-| ilogate_bias | about 1.2 mA (with ibp, the three 10 uA outputs and the vrefin follower's 0.9 mA) | cells/ilogate_bias.spice |
-| ilogate_comparator | about 0.47 mA (latch dynamic only) | cells/ilogate_comparator.spice |
-| ilogate_mux | 0 (leakage) | cells/ilogate_mux.spice |
-| ilogate_levelup x 6 | leakage at rest; dynamic C V^2 f into about 300 fF a line | cells/ilogate_levelup.spice |
-| Sum of the design values | about 10.2 mA | |
-| Supply bench (run), avdd | 10.57 mA | signoff run |
+| ilogate_preamp | 3.997 | |
+| ilogate_integrator A | 2.291 | |
+| ilogate_integrator B | 2.291 | |
+| ilogate_bias (with the vrefin follower) | 1.221 | |
+| ilogate_comparator | 0.491 | 0.0002 |
+| ilogate_levelup x 6 | 0.277 | 0.025 |
+| ilogate_mux | 0.00003 | |
+| ilogate_seq | | 0.049 |
+| Total (the supply sources) | 10.568 | 0.074 |
 
-The 0.3 to 0.4 mA between the sum and the run is most likely the level-ups' and the comparator
-latch's dynamic current and the design values' rounding; no run separates the current by block.
-The architecture's budget was 9.9 mA (section 5). The logic supply: **0.074 mA from dvdd** at tt
-(the supply bench's idvdd_ma, not a row; `signoff sim signoff/ilogate.toml supply --corner tt`,
-2026-12-24, drawn blocks extracted, which read the same 10.57 mA from avdd).
+The level-ups' 0.28 mA is their dynamic current (six lines switching at 20 to 40 MHz into their
+loads, and the crossover current), which the cells' design values (about 10.2 mA in all) left out.
 
 ## Area
 
@@ -338,8 +368,6 @@ not in the model.
 
 - vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): open after three recorded
   attempts each (doc/failures.md F22 to F22d).
-- ENC by contributor: the noise bench writes no per-device spectrum.
-- The split of the avdd current by block: no run yet (the cells' design values stand in).
 - The comparator's offset from mismatch (architecture section 3 asks it reported, 5 mV sigma
   budgeted): not measured. The comparator bench with 30 fixed-seed mismatch samples at tt (`signoff
   sim signoff/ilogate.toml comparator --corner tt --samples 30`, 2026-12-24) found every trip point
