@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow datasheet-plots record clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel comparator-offset seqflow datasheet-plots record clean
 
 all: channel
 
@@ -81,6 +81,12 @@ crossings: seq layout pex
 pedestal-channel: seq layout pex
 	signoff sim signoff/checks/ilogate_pedestal_channel.toml pedestal_channel --corner tt --samples 30 --out build/pedestal_channel
 	signoff sim signoff/ilogate.toml pedestal --corner tt --samples 30 --out build/pedestal_core
+
+# The comparator's input offset from mismatch (outside CI): benches/comparator_offset.sp, a +-31 mV
+# search, at tt with 30 fixed seeds; mean and sigma of the signed offset (architecture section 3).
+# -j 3: three runs at a time (about 50 s each at tt), since the machine's cores are shared.
+comparator-offset: seq layout pex
+	signoff sim signoff/checks/ilogate_comparator_offset.toml comparator_offset --corner tt --samples 30 -j 3 --out build/comparator_offset
 
 # The sequencer through the kit's stock OpenROAD flow (outside CI; CI runs it as the bench seqflow):
 # the bench's own command, writing build/seqflow/orfs/ and printing its three figures.
