@@ -174,6 +174,8 @@ Outside CI:
     make pex               # build/pex/*.spice: the drawn blocks' extracted netlists as the benches use them
     make crossings         # the crossing corners (doc/crossings.md)
     make pedestal-channel  # the pedestal row on the whole channel against the core-driven bench
+    make comparator-offset # the comparator's input offset from mismatch, 30 fixed seeds at tt
+    make supply-blocks     # the avdd and dvdd current of each block at tt (doc/datasheet.md, Supply current)
     make seqflow           # the sequencer through ORFS (the seqflow bench's command): build/seqflow/orfs
     make datasheet-plots   # doc/datasheet_*.png from build/signoff/ilogate (needs matplotlib)
     make record            # fits the model at tt and records 10,000 pedestal windows (doc/pedestal_record.md)
@@ -200,6 +202,8 @@ starts from the channel's DC operating point.
 | noise (command) | operating points, .noise | 28 s | tt only | | |
 | seqbench (command) | Icarus, 4 reset trials of 48 windows (about 4.8 us) | under 1 s (`sh benches/seqbench.sh`, 2026-12-24) | no corners | | |
 | seqflow (command) | ORFS, synthesis to final report | 50 s (`signoff sim`) | no corners | | |
+| comparator_offset (outside CI, `make comparator-offset`) | 6 cases, 42 strobes | 48 s; 30 samples 8 min 40 s at -j 3 (2026-12-24) | tt only | | |
+| supply_blocks (command, outside CI, `make supply-blocks`) | 125 ns, SPARSE 1.3 | 1 min 27 s (2026-12-24) | tt only | | |
 | model (command) | noise, 3 comparator cases, one integrator's reset, 6 channel windows (about 200 ns), Icarus | 2 min 29 s | 2 min 25 s | 2 min 30 s | 2 min 26 s |
 
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
