@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 # (ilogate/pex_netlist.py; Magic writes every finger as an instance of its own: F25).
 PEX := $(DRAWN:%=build/pex/%.spice)
 
-.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow datasheet-plots record clean
+.PHONY: all seq layout pex layout-png channel test pytest signoff pending crossings pedestal-channel seqflow datasheet-plots record linearity-sweep pulse-train clean
 
 all: channel
 
@@ -97,12 +97,47 @@ DATASHEET_RUN ?= signoff run signoff/ilogate.toml
 datasheet-plots:
 	$(PYTHON) -m ilogate.datasheet_plots $(DATASHEET_RUNS) --out doc --run "$(DATASHEET_RUN)"
 
-# The pedestal record (outside CI): the model bench fits the model at tt, then the fitted model
-# records 10,000 windows with no input (ilogate/model_record.py); doc/pedestal_record.md and its PNG
-# are generated.
-record: seq layout pex
-	signoff sim signoff/ilogate.toml model --corner tt --out build/record/fit
-	$(PYTHON) -m ilogate.model_record build/record/fit/spec/model/tt/model_params.txt doc/pedestal_record.md doc/pedestal_record.png
+# The model fitted at tt for the records below (outside CI): one run of the model bench, shared, so
+# that `make record linearity-sweep pulse-train` fits once. The stamp holds the fit's command and
+# date, and is written only after that run succeeded and left its parameter file; it is remade when
+# the netlists, cells, benches or the model bench change (rm build/record/fit.stamp to fit again).
+# The sweeps below write their document and PNG whatever their checks find, and then exit 1 if a
+# check failed (the document says which); a model that cannot run exits 2 and writes nothing.
+FIT_DIR := build/record/fit
+FIT_PARAMS := $(FIT_DIR)/spec/model/tt/model_params.txt
+FIT_STAMP := build/record/fit.stamp
+FIT_CMD := signoff sim signoff/ilogate.toml model --corner tt --out $(FIT_DIR)
+FIT_INPUTS := $(SEQ_SPICE) $(PEX) $(wildcard cells/*.spice) benches/noise.sp benches/comparator.sp \
+  benches/model_residue.sp benches/model_channel.sp benches/stimulus.inc benches/input_network.inc \
+  ilogate/model_bench.py ilogate/modelfit.py ilogate/noise.py ilogate/noise_bench.py ilogate/spicerun.py \
+  model/ilogate_channel.sv model/ilogate_channel_tb.sv rtl/ilogate_seq.sv signoff/ilogate.toml signoff/ilogate.limits.toml
+FIT_RUN = $$(cat $(FIT_STAMP))
+
+$(FIT_STAMP): $(FIT_INPUTS)
+	rm -f $@
+	$(FIT_CMD)
+	@test -s $(FIT_PARAMS) || { echo "the fit wrote no parameters at $(FIT_PARAMS)" >&2; exit 1; }
+	echo "$(FIT_CMD), $$(date -u +%F)" > $@
+
+# The pedestal record (outside CI): the fitted model records 10,000 windows with no input
+# (ilogate/model_record.py); doc/pedestal_record.md and its PNG are generated.
+record: $(FIT_STAMP)
+	$(PYTHON) -m ilogate.model_record $(FIT_PARAMS) doc/pedestal_record.md doc/pedestal_record.png --fit-run "$(FIT_RUN)"
+
+# The model's linearity sweep (outside CI): the fitted model, without and with its noise draw, over
+# 200 window charges a path from 0.1 to 10 pC and on to 30 pC (ilogate/model_linearity.py): gain,
+# INL as the linearity bench defines it, clipping, decisions against two thresholds (about 5 s);
+# doc/model_linearity.md and its PNG are generated.
+linearity-sweep: $(FIT_STAMP)
+	$(PYTHON) -m ilogate.model_linearity $(FIT_PARAMS) doc/model_linearity.md doc/model_linearity.png --fit-run "$(FIT_RUN)"
+
+# The model's pulse train (outside CI): 100,000 windows of seeded random charges, empties and
+# back-to-back pulses through the fitted model (ilogate/model_pulse_train.py); each decision against
+# the ideal one, the error rate by distance from the threshold, and no wrong decision far from it
+# (about 2.5 min: four Icarus runs, without and with the noise draw at two thresholds);
+# doc/model_pulse_train.md and its PNG are generated.
+pulse-train: $(FIT_STAMP)
+	$(PYTHON) -m ilogate.model_pulse_train $(FIT_PARAMS) doc/model_pulse_train.md doc/model_pulse_train.png --fit-run "$(FIT_RUN)"
 
 clean:
 	rm -rf build
