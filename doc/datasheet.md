@@ -364,6 +364,27 @@ not in the model.
 
 ![Pedestal record](pedestal_record.png)
 
+## Longer sweeps of the model
+
+`make record linearity-sweep pulse-train` (2026-12-24) fits the model once with the model bench at
+tt (preamp and integrator extracted) and runs it in Icarus; every check of both sweeps is met.
+
+- Linearity (doc/model_linearity.md, generated, with [its plot](model_linearity.png)): 200 window
+  charges a path from 0.1 to 30 pC. Without the noise draw: gain 96.77 (A) and 96.88 uV/fC (B),
+  INL 0.054 and 0.007 of the inl row's allowance; inl_stretch 0.56 % on A at 0.1 pC, where the
+  0.26 ns window lead (doc/failures.md F21) moves 0.58 % of that window's charge. The model has no
+  clipping term: it stays linear to 30 pC (2.90 V held), so above 10 pC it says nothing about the
+  transistors. With the noise draw the INL reads 1.45 and 2.46 of the allowance, since the bench's
+  pedestal comes from one noisy window: a property of the method at 0.48 mV noise against a 1 mV
+  floor, not of the gain.
+- Pulse train (doc/model_pulse_train.md, generated, with [its plot](model_pulse_train.png)):
+  100,000 windows of seeded charges (empties, lone and back-to-back pulses) at thresholds 0.1 and
+  0.8 V. Every wrong decision lies within 3.75 mV of the threshold with the noise draw (0.86 mV
+  without, where the trip error of -0.83 mV alone moves them); wrong decisions with noise 1,265
+  against 1,254 expected (0.1 V) and 1,715 against 1,726 (0.8 V); the noise read back from the held
+  values, 0.482 and 0.484 mV, equals ENC times gain. The error rates belong to the train's mix (40%
+  of its pulses within 30 fC of a threshold), not to the channel.
+
 ## Pending
 
 - vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): open after three recorded
