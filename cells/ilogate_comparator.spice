@@ -37,7 +37,8 @@
 *     n side V_BC ~0.45 V for ~0.1 ns at ff_cold);
 *   - anti-parallel Schottky diodes (kit schottky_nbl1) clamp o_a - o_b to ~ +-0.3 V: the cascodes
 *     stay saturated and stage 2 recovers from a bounded state; at the trip they carry nothing;
-*   - the stage-1 loads are narrow rppd (less capacitance on o), stage 2 runs at twice the current
+*   - the stage-1 loads are rppd in four series segments (their area sets the offset, the top segment
+*     alone loads o), stage 2 runs at twice the current
 *     (10 k loads), and the fold-cascode gate line vbpc carries a 0.68 pF decoupling capacitor
 *     (the collector steps kicked it and, through the folds, o).
 * Stage 2: degenerated npn pair (6 instances a side) with nmos cascodes (gate = replica of its own
@@ -119,8 +120,14 @@ xmcsp o_a gp_s c_sp c_sp sg13_hv_pmos w=48u l=0.8u ng=3 ; cascode, own well: c_s
 xmcsn o_b gn_s c_sn c_sn sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
 xmctp o_b gp_t c_tp c_tp sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
 xmctn o_a gn_t c_tn c_tn sg13_hv_pmos w=48u l=0.8u ng=3 ; matched to xmcsp
-xrla o_a vss vss rppd w=1.2u l=57u ; load 12.4 k: o ~1.2 V at 92 uA; narrow (68 um2) for a fast o node, its mismatch is ~1.5 mV at the input; matched to xrlb
-xrlb o_b vss vss rppd w=1.2u l=57u ; matched to xrla
+xrla1 o_a o_a1 vss rppd w=3u l=35.3u ; load 12.3 k (o ~1.2 V at 92 uA) as four 3u x 35.3u segments in series, 426 um2 in all (x6.2) for the offset budget: the kit's rppd mismatch (0.22% sigma at the first cut's 1.2u x 57u, 0.077% now) times o's 1.14 V over stage 1's gain of ~0.76 was 5.3 of the comparator's 6.5 mV sigma (dev runs with mismatch only in these two, 30 seeds); segments, because the kit lumps half of each resistor's capacitance at each end: one 3u x 142u put ~18 fF more on o and 3.4 mV of trip error at ss_cold (0.5 before); in four, o carries one eighth of it and the rest sits down the string (1.5 mV at ss_cold); matched to xrlb1
+xrla2 o_a1 o_a2 vss rppd w=3u l=35.3u ; load segment 2 of 4; matched to xrlb2
+xrla3 o_a2 o_a3 vss rppd w=3u l=35.3u ; load segment 3 of 4; matched to xrlb3
+xrla4 o_a3 vss vss rppd w=3u l=35.3u ; load segment 4 of 4; matched to xrlb4
+xrlb1 o_b o_b1 vss rppd w=3u l=35.3u ; as xrla1 (four segments, 426 um2 for the offset budget); matched to xrla1
+xrlb2 o_b1 o_b2 vss rppd w=3u l=35.3u ; matched to xrla2
+xrlb3 o_b2 o_b3 vss rppd w=3u l=35.3u ; matched to xrla3
+xrlb4 o_b3 vss vss rppd w=3u l=35.3u ; matched to xrla4
 cw_o_a o_a vss 10f ; wire load estimate
 cw_o_b o_b vss 10f ; wire load estimate
 * --- stage 2: degenerated npn pair (its C_be loads o: /4 by degeneration), nmos cascodes, rppd loads ---
