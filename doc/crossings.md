@@ -25,10 +25,16 @@ the reworked comparator (F22b) and the faster level-up (F21); the first run (sch
 | pm_common_mode (lower) | 60 deg | 70.3 | 70.7 | 74.0 | 73.2 |
 | pm_vrefin | 60 deg | 67.0 | 69.1 | 70.3 | 72.6 |
 | vbc_op | 0.3 V | 0.063 | 0.067 | 0.143 | 0.067 |
-| trip_error | 5 mV | 2.50 | 3.52 | 0.50 | 2.53 |
-| threshold_current | 1 uA | 0.27 | 0.46 | 0.79 | 0.45 |
-| decision_delay | 3 ns | 1.62 | 1.92 | 0.91 | 1.92 |
+| trip_error | 5 mV | 2.50 | 2.53 | 0.50 | 2.53 |
+| threshold_current | 1 uA | 0.26 | 0.45 | 0.73 | 0.44 |
+| decision_delay | 3 ns | 1.60 | 2.06 | 0.90 | 1.99 |
 | decision_hold | 0 | 0 | 0 | 0 | 0 |
+
+The comparator's four rows above are from its bench rerun at each crossing after the stage-1 loads
+were enlarged for the offset budget (`signoff sim signoff/crossings/ilogate_crossings.toml
+comparator --corner C`, 2026-12-24, doc/failures.md F31); before that change `make crossings` gave
+trip errors 2.50, 3.52, 0.50, 2.53 mV, threshold currents 0.27, 0.46, 0.79, 0.45 uA and decision
+delays 1.62, 1.92, 0.91, 1.92 ns at the same crossings.
 
 Every row is met at every crossing. The stability bench's operating point at ff_cold_wcs, which
 had not converged in the first run, converges on the extracted netlists with KLU (F26, F27). The

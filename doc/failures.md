@@ -653,3 +653,29 @@ named.
   extracted, 2026-12-24): iavdd 10.568 mA, as the supply bench's 10.568 mA, and the blocks add up to
   it. The rawfile case is now tests/cases/noise_contrib_three_points_raw.txt, written again by hand
   from the tests' own description (three points, the same 3/4 npn and 1/4 resistor split).
+
+## F31. The comparator's offset from mismatch over its budget
+
+- Symptom: `make comparator-offset` (benches/comparator_offset.sp, 30 fixed seeds at tt, the
+  comparator behind the real mux and level-ups, 2026-12-24): 6.53 mV sigma (mean -0.17 mV) against
+  architecture section 3's 5 mV sigma; every sample's trip bracketed (largest 14.5 mV) in the deck's
+  +-31 mV search. The comparator bench's +-7 mV search had missed 6 of 30 samples for this reason.
+- Cause: a split by device group (dev runs of the deck's first case with the kit's per-instance
+  mismatch switch mm_ok left on in one group only, 30 seeds each; the groups' variances add up to
+  44.7 mV^2 against 42.6 with all on): the stage-1 loads xrla/xrlb 5.29 mV, stage 2's npn 2.31,
+  stage 1's npn 2.27, the folds 1.93, the latch 1.30, the emitter resistors 0.76, the rest under
+  0.5. The loads were narrow rppd (1.2u x 57u, 68 um2, about 0.22% sigma) for a fast o node, and
+  stage 1's gain is only about 0.76 (R_E holds its linear range to 1.2 V), so 1.14 V across a load
+  times its mismatch reaches the input almost undivided.
+- Tried: one 3u x 142u resistor a side (area x6.2): every comparator row met, but the trip error
+  at ss_cold rose from 0.52 to 3.42 mV, since the kit's rppd puts half of its capacitance at each
+  end (about 18 fF more on o) and stage 1 settles short after the mux step; 2.4u x 113.8u (x4):
+  1.46 mV at ss_cold, less area.
+- Fix: each load four 3u x 35.3u rppd segments in series (426 um2, 12.3 k), so that o carries only
+  half of the top segment's capacitance. `make comparator-offset`: 3.92 mV sigma, mean +0.17 mV
+  (4.19 mV with another 30 seeds). Comparator bench (signoff sim, schematic, 2026-12-24): trip
+  error 0.50 (tt), 3.53 (ss_hot), 1.46 (ss_cold), 3.50 mV (ff_cold); threshold current at most
+  0.40 uA (0.73 at the crossing ff_cold_wcs); decision delay at most 1.91 ns (2.06 at ss_hot_bcs);
+  no hold failure. Channel (tt, ff_cold), linearity (ff_cold; vbc_pulses 0.438 V, was 0.440), supply
+  (10.568 mA), startup (ss_cold), pedestal (7.58 mV), model (tt) and stability (ff_cold) benches
+  gave their previous figures.
