@@ -194,6 +194,13 @@ bench reads its held values while the other path is quiet.
 strobe to dec: 1.24 ns (tt) to 1.91 ns (ss_hot), 1 mV or more of overdrive (row decision_delay,
 comparator bench, schematic). hit and hit_win change on the clk edge one slot after the strobe.
 
+Input offset from mismatch: **3.92 mV sigma** (39 fC at 100 uV/fC), mean +0.17 mV, against the 5 mV
+sigma of architecture section 3 (`make comparator-offset`: benches/comparator_offset.sp, 30 fixed
+seeds at tt, the comparator behind the real mux and level-ups with the threshold through 1 kohm a
+pin, schematic, 2026-12-24; six cases, thresholds 0.1, 0.5 and 1.1 V at both ends of the threshold
+CM, sigma 3.83 to 4.04 mV by case). It was 6.53 mV before the stage-1 loads were enlarged
+(doc/failures.md F31), which gives its split by device group.
+
 ## Conversion gain, term by term (doc/gain.md)
 
 V_d / Q = A_i x R_L / (R_L + R_in) x (1 / C_f) x (1 - eps) x k, with A_i the preamp's current gain,
@@ -389,10 +396,3 @@ tt (preamp and integrator extracted) and runs it in Icarus; every check of both 
 
 - vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): open after three recorded
   attempts each (doc/failures.md F22 to F22d).
-- The comparator's offset from mismatch (architecture section 3 asks it reported, 5 mV sigma
-  budgeted): not measured. The comparator bench with 30 fixed-seed mismatch samples at tt (`signoff
-  sim signoff/ilogate.toml comparator --corner tt --samples 30`, 2026-12-24) found every trip point
-  within its search's +-7 mV in 24 samples and some beyond it in 6 (all 12 cases in 4 of them), so
-  the bench, built for the systematic trip error, cannot give the offset's sigma; the fraction beyond
-  7 mV suggests about 5 to 6 mV sigma (an estimate from a count, not a measurement). A bench with a
-  wider search is to come.
