@@ -566,6 +566,32 @@ named.
   as fast as it falls without a larger standing helper current (a symmetric helper), or a start-up
   circuit that holds the folds off until gl has settled.
 
+## F22e. Comparator attempt 4, and why vbc_pulses and vce_startup stand out of reach of this input stage
+
+- Tried (dev runs, `signoff sim signoff/ilogate.toml BENCH --corner C`, schematic comparator with
+  the drawn blocks extracted, 2026-12-24, on the comparator before F31): fold sources 224u to 260u
+  (about 16% more fold current), stage-1 loads 1.2u x 57u to 1.2u x 44.5u, and both level strings
+  retuned (xr1s/xr1t 385u to 485u, xr2s/xr2t 322u to 299u). vbc_max_v 0.285 V at ff_cold (0.440
+  before), 0.181 at tt, 0.093 at ss_hot: vbc_pulses met where it was run. But the comparator bench
+  gave trip_err_mv 99 (a trip outside its search) at ss_hot and ss_cold and decision_delay 99 ns at
+  ss_hot; the startup bench gave vce_max_v 1.600 V (ff_cold) and 1.575 V (ss_cold), worse than
+  before (1.41 and 1.53 V); the linearity bench at ss_cold stopped with 'timestep too small' at
+  node clk. Not adopted. Its last variant, begun after these runs, left no figures.
+- Analysis: the signal pair's collectors sit on fixed levels (F18: levels that follow the input
+  move charge through the cascodes into o or slow stage 1, F22c). With a fixed level the pair's
+  V_CE must stay within about 0.95 V (V_BC at most 0.3 V needs V_C - V_E of at least V_BE - 0.3,
+  about 0.55 V; V_CE at most 1.5 V). Across the input range that the threshold's 1.1 V asks, the
+  emitters of the degenerated pair move over I_T R_E / 2 = 1.2 V (F22), more than that window, and
+  the ~0.3 V common-mode step at each mux switch (F22b) and the bias lines' lag after the supply
+  ramp (F22d) come on top of it at opposite ends: every level found so far that meets one of the two
+  rows misses the other or the comparator's own rows at some corner (F22b, F22d, this attempt).
+  Meeting both needs a change outside the collector levels: a mux that leaves a path before that
+  path leaves reset (the slot table of architecture section 2 changes sel_a with rst_a on the same
+  edge), or an input stage with less linear range (a capacitive threshold subtraction, review R2,
+  instead of the degenerated pair). Both are changes to the plan of record, not to this cell's
+  sizes. The two rows stay open, measured and printed, marked out of reach in signoff/ilogate.toml
+  with these four attempts' records.
+
 ## F27. The extracted blocks in every bench: one instance a finger, a stalled solver, a thin margin
 
 - Symptom: the first `signoff run signoff/ilogate.toml` with the drawn blocks' extracted netlists,
