@@ -1,4 +1,4 @@
-# Ilogate datasheet (first cut)
+# Ilogate datasheet
 
 Ilogate is analog IP on IHP SG13G2: a dead-time-free gated-integrator channel for a
 photomultiplier trigger ASIC. It integrates every 25 ns window of the 40 MHz beam clock: two
@@ -8,7 +8,7 @@ decide each window against a threshold set from outside, and a small synthesised
 (ilogate_seq, the kit's standard cells) makes the phases from a 160 MHz clock and reports the
 decision of the last closed window.
 
-This is a first cut of the datasheet. Every figure names the run that made it. Unless a line says
+Every figure names the run that made it. Unless a line says
 otherwise, "the signoff run" below is `signoff run signoff/ilogate.toml` of 2026-12-24 (README,
 Results) with the drawn preamp and integrator extracted (`make pex`: signoff's extraction with
 selft=0 put back and parallel fingers merged, doc/failures.md F27) and the bias, mux, comparator,
