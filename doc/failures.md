@@ -568,29 +568,51 @@ named.
 
 ## F22e. Comparator attempt 4, and why vbc_pulses and vce_startup stand out of reach of this input stage
 
-- Tried (dev runs, `signoff sim signoff/ilogate.toml BENCH --corner C`, schematic comparator with
-  the drawn blocks extracted, 2026-12-24, on the comparator before F31): fold sources 224u to 260u
-  (about 16% more fold current), stage-1 loads 1.2u x 57u to 1.2u x 44.5u, and both level strings
-  retuned (xr1s/xr1t 385u to 485u, xr2s/xr2t 322u to 299u). vbc_max_v 0.285 V at ff_cold (0.440
-  before), 0.181 at tt, 0.093 at ss_hot: vbc_pulses met where it was run. But the comparator bench
-  gave trip_err_mv 99 (a trip outside its search) at ss_hot and ss_cold and decision_delay 99 ns at
-  ss_hot; the startup bench gave vce_max_v 1.600 V (ff_cold) and 1.575 V (ss_cold), worse than
-  before (1.41 and 1.53 V); the linearity bench at ss_cold stopped with 'timestep too small' at
-  node clk. Not adopted. Its last variant, begun after these runs, left no figures.
-- Analysis: the signal pair's collectors sit on fixed levels (F18: levels that follow the input
-  move charge through the cascodes into o or slow stage 1, F22c). With a fixed level the pair's
-  V_CE must stay within about 0.95 V (V_BC at most 0.3 V needs V_C - V_E of at least V_BE - 0.3,
-  about 0.55 V; V_CE at most 1.5 V). Across the input range that the threshold's 1.1 V asks, the
-  emitters of the degenerated pair move over I_T R_E / 2 = 1.2 V (F22), more than that window, and
-  the ~0.3 V common-mode step at each mux switch (F22b) and the bias lines' lag after the supply
-  ramp (F22d) come on top of it at opposite ends: every level found so far that meets one of the two
-  rows misses the other or the comparator's own rows at some corner (F22b, F22d, this attempt).
-  Meeting both needs a change outside the collector levels: a mux that leaves a path before that
-  path leaves reset (the slot table of architecture section 2 changes sel_a with rst_a on the same
-  edge), or an input stage with less linear range (a capacitive threshold subtraction, review R2,
-  instead of the degenerated pair). Both are changes to the plan of record, not to this cell's
-  sizes. The two rows stay open, measured and printed, marked out of reach in signoff/ilogate.toml
-  with these four attempts' records.
+- Symptom, looked at again (dev runs: `signoff sim signoff/ilogate.toml BENCH --corner C` with a
+  variant copied into cells/, ngspice on copies of their run decks with the comparator's nodes
+  saved, DC sweeps of the comparator alone; schematic comparator, drawn blocks extracted,
+  2026-12-24, on the comparator before F31): the n side's spike at each mux switch now stays at
+  0.225 V at ff_cold (F22b's levels). The 0.44 V at ff_cold is the signal pair's p side, 1.57 ns
+  after the mux moves onto a path holding V_d = 1.31 V (11.9 pC): c_sp falls from 2.80 to 2.62 V
+  and has come back to only 2.68 V 4 ns later. In DC at ff_cold the p side's V_BC is 0.297 V at
+  V_d 1.1 V and 0.339 V at 1.3 V. Start-up at ss_cold: after the ramp both bias-line loops sit
+  saturated (the ibc node at 0.15 V with gl at 0.96 V against 0.93 V in DC; vbpd at 2.79 V with vbp
+  at 1.72 to 1.78 V against 1.83 V) and recover only through their 2 and 4 uA bleeds; o runs to
+  1.7 to 2.4 V, the n-side cascodes go into triode and the collectors follow o.
+- Cause: the folds give 86 uA against the pair's 80 uA tail, so at V_d above about 1.15 V the on
+  side takes nearly all of its fold's current, its cascode is left with a few uA, and its collector
+  falls into soft saturation and slews back slowly; and the collector levels sit 0.1 to 0.2 V lower
+  at ff than at ss (the cascodes' pmos |V_GS|, F22b).
+- Tried (figures: V_BC of the p side at V_d 1.3 V, ff_cold, DC unless said):
+  - folds 260u (100 uA) with loads 1.2u x 46.8u: 0.280 V; folds 276u, loads 39.7u: 0.261 V;
+  - the p-side level 0.1 V higher (xr1s/xr1t 385u to 462u): 0.251 V, but V_CE 1.499 V at ss_cold
+    (p side, V_d -0.2 V); both together: 0.192 V;
+  - "v4": folds 260u, loads 1.2u x 44.5u, xr1s/xr1t 485u, xr2s/xr2t 299u (p level +0.1 V, n level
+    -0.03 V), signoff sim: vbc_max_v 0.285 V at ff_cold (met), 0.181 at tt, 0.093 at ss_hot, gains and
+    INL unchanged; but linearity at ss_cold stopped with 'timestep too small' at node clk, the
+    comparator bench read 99 (a trip outside its search) at ss_hot (five cases at the threshold CM
+    1.85 V) and at ss_cold (one case), and the startup bench gave V_CE 1.600 V (ff_cold) and 1.575 V
+    (ss_cold) on the p side, worse than before (1.41 and 1.53 V);
+  - for start-up: pmos clamps on o (V_CE 1.445 V at ss_cold in a deck copy, but 2 wrong windows at
+    tt and 1 at ss_hot in the startup bench: each o pinned at its own level loses the difference);
+    helpers that pull vbp up and gl down when their loops saturate: a relaxation oscillation of
+    about 170 ns at the first sizing (V_CE 1.83 V), and with weaker ones 1.50 to 1.65 V at ss_cold,
+    up to 2.1 V at ff_cold from the gl/ibc loop's overshoot; v4 with clamps and helpers: one wrong
+    window at three corners.
+  Not adopted; the cell is as before (then F31 changed only its loads' area).
+- Analysis: the two rows pull the signal pair's collectors in opposite directions. vbc_pulses at
+  ff_cold needs about 0.1 V more V_CB on the p side at large V_d (a higher p level or a larger fold
+  margin); vce_startup at ss_cold needs the collectors no higher while the bias lines lag the ramp,
+  and the start-up excursion is larger than that 0.1 V. With fixed levels the pair's V_CE must stay
+  inside about 0.95 V (V_BC at most 0.3 V needs V_C - V_E of at least V_BE - 0.3, about 0.55 V; V_CE
+  at most 1.5 V), while the degenerated pair's emitters move over I_T R_E / 2 = 1.2 V across the
+  range that a 1.1 V threshold asks (F22), and the level itself moves 0.1 to 0.2 V between ff and
+  ss. Meeting both needs bias lines that settle fast and stably after the ramp (a damped start-up
+  of gl and vbp, checked for stability at every corner; the helpers above were not) and then the
+  v4 levels with their comparator failures at ss mended, or an input stage with less linear range
+  (a capacitive threshold subtraction, review R2, instead of the degenerated pair): a redesign of
+  the comparator's bias and input stage, beyond its sizes. The two rows stay open, measured and
+  printed, marked out of reach in signoff/ilogate.toml with these four attempts' records.
 
 ## F27. The extracted blocks in every bench: one instance a finger, a stalled solver, a thin margin
 
