@@ -396,4 +396,4 @@ tt (preamp and integrator extracted) and runs it in Icarus; every check of both 
 
 - vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): unmet after four recorded
   attempts, out of reach of the comparator's input stage as planned (doc/failures.md F22 to F22e,
-  the analysis in F22e); marked out_of_reach in signoff/ilogate.toml, still run and printed.
+  the analysis in F22e); they stay on signoff/pending, still run and printed.

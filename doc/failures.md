@@ -611,8 +611,11 @@ named.
   of gl and vbp, checked for stability at every corner; the helpers above were not) and then the
   v4 levels with their comparator failures at ss mended, or an input stage with less linear range
   (a capacitive threshold subtraction, review R2, instead of the degenerated pair): a redesign of
-  the comparator's bias and input stage, beyond its sizes. The two rows stay open, measured and
-  printed, marked out of reach in signoff/ilogate.toml with these four attempts' records.
+  the comparator's bias and input stage, beyond its sizes. The two rows stay open on
+  signoff/pending with their best figures, measured and printed in every run. (signoff's
+  out_of_reach key takes one record file an attempt; these attempts are recorded here, in this
+  file, so the rows carry no such key: the CI run of 2026-12-24 with the key naming sections of
+  this file stopped on it as "there is no file".)
 
 ## F27. The extracted blocks in every bench: one instance a finger, a stalled solver, a thin margin
 
