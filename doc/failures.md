@@ -614,7 +614,7 @@ named.
   the comparator's bias and input stage, beyond its sizes. The two rows stay open on
   signoff/pending with their best figures, measured and printed in every run. (signoff's
   out_of_reach key takes one record file an attempt; these attempts are recorded here, in this
-  file, so the rows carry no such key: the CI run of 2026-12-24 with the key naming sections of
+  file, so the rows carry no such key: in the CI run of 2026-12-24 with the key naming sections
   of this file, signoff reported "there is no file" for each entry.)
 
 ## F27. The extracted blocks in every bench: one instance a finger, a stalled solver, a thin margin
