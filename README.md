@@ -71,26 +71,29 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | setup 0.948 ns, hold 0.126 ns, 0 violations (slow and fast Liberty) | routed (ORFS) | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
-| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold, F22d) | extracted | pending |
+| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold, F22e) | extracted | pending, out of reach (F22e) |
 | own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | extracted | met |
 | own: residue_charge | 9.9 pC | 10.0 pC | 9.997 pC (ff_cold) | extracted | met |
 | own: startup_early_strobes | 0 | 0 | 0 (all four) | extracted | met |
 | own: pm_vrefin | 60 deg | 71.1 | 68.5 (ff_cold) | extracted | met |
 | own: rppd_noise | 0.9 to 1.1 | 1.00 | tt only | extracted | met |
 | own: vbc_op | 0.3 V | 0.05 V | 0.14 V (ss_cold) | extracted | met |
-| own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold, F22c) | extracted | pending |
-| own: trip_error | 5 mV | 1.50 mV | 3.50 mV (ff_cold) | schematic | met |
-| own: threshold_current | 1 uA | 0.32 uA | 0.42 uA (ss_cold) | schematic | met |
-| own: decision_delay | 3 ns | 1.24 ns | 1.91 ns (ss_hot) | schematic | met |
+| own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold, F22e) | extracted | pending, out of reach (F22e) |
+| own: trip_error | 5 mV | 0.50 mV | 3.54 mV (ss_hot) | schematic | met |
+| own: threshold_current | 1 uA | 0.29 uA | 0.40 uA (ss_hot) | schematic | met |
+| own: decision_delay | 3 ns | 1.28 ns | 1.91 ns (ss_hot) | schematic | met |
 | own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
-| own: model_trip_error | 5 mV | 1.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met |
+| own: model_trip_error | 5 mV | 0.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | met |
 
-vbc_pulses and vce_startup stay open after three recorded attempts each (doc/failures.md F22,
-F22b to F22d): the comparator pairs' fixed collector levels cannot follow the ~0.3 V common-mode
-step that an integrator leaving reset puts on the mux output, and at ss_cold the bias lines are
-still settling 0.2 us after the supply ramp.
+vbc_pulses and vce_startup stay open after four recorded attempts (doc/failures.md F22, F22b to
+F22e), out of reach of the comparator's input stage as planned (the analysis in F22e): at ff_cold
+the signal pair's p side saturates softly at large held V_d (its fold gives 86 uA against the 80 uA
+tail), at ss_cold the bias lines still settle 0.2 us after the supply ramp, and the collector levels
+that mend the first (0.285 V) make the second worse and fail the comparator at ss. The comparator's
+offset from mismatch is 3.92 mV sigma against the 5 mV of architecture section 3 (`make
+comparator-offset`, F31).
 
 The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml): zero DRC errors in
 the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator
@@ -98,10 +101,8 @@ the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2
 collector bus) is caught by LVS, and the channel's circuit fault (B's reset on A's lines) by
 function_tt. The second circuit fault, a digit slip in a matched resistor of the comparator's
 threshold pair (tests/faults/comparator_retn_digits.patch), moves the model's fitted trip error
-from -0.83 to +5.25 mV at tt and is caught by model_trip_error at every corner (8.1 mV at tt and
-ff_cold; 99 at ss_hot and ss_cold, where the -0.2 V case trips beyond the search's 7 mV; `signoff
-sim` of the model bench on a patched copy, 2026-12-24; caught by `signoff run`'s fault check in the CI run
-above). The logic fault (strobe one slot early,
+from -0.50 to +5.58 mV at tt and is caught by model_trip_error at every corner (8.13 to 8.26 mV,
+`signoff run`'s fault check in the CI run above). The logic fault (strobe one slot early,
 tests/faults/seq_strobe_one_slot_early.patch) is caught by logic_bench. The gain term by term is in doc/gain.md, the crossing corners in doc/crossings.md (run
 outside CI). The channel bench's clk-to-window delay (review C8): 1.13 to 1.14 ns at tt, 1.81 to
 1.83 ns at ss_hot, 1.74 to 1.75 ns at ss_cold, 0.78 to 0.79 ns at ff_cold, A and B within 20 ps
@@ -137,14 +138,14 @@ comparator's decision against the threshold at the strobe with its trip error; h
 from the sequencer. The command bench `model` (ilogate/model_bench.py) fits it at each corner from
 its own runs (the noise estimate, three comparator cases, one integrator's reset, a six-window
 channel transient: 5 pC windows for the gains, 2 pC windows to check), then runs it in Icarus on
-that transient's pin currents. Fitted at each corner (`signoff sim signoff/ilogate.toml model`,
-drawn preamp and integrator extracted as the bench reads from its netlist, 2026-12-24):
+that transient's pin currents. Fitted at each corner (the model bench in the CI run above, drawn
+preamp and integrator extracted as the bench reads from its netlist, 2026-12-24):
 
 | Corner | G_A, G_B (uV/fC) | P_A, P_B (mV) | RESIDUE (ppm) | TRIP_ERR (mV) | ENC (fC, estimate) | gain_err_pct (without the noise draw) |
 |---|---|---|---|---|---|---|
-| tt | 96.79, 96.89 | -1.38, -1.22 | 7.9 | -0.83 | 4.98 | 0.64 (0.46) |
-| ss_hot | 83.56, 83.74 | -1.09, -0.92 | -74 | -0.83 | 5.72 | 0.93 (0.72) |
-| ss_cold | 90.23, 90.38 | -1.16, -1.00 | -30 | -0.51 | 4.54 | 0.82 (0.66) |
+| tt | 96.79, 96.89 | -1.38, -1.22 | 7.9 | -0.50 | 4.98 | 0.64 (0.46) |
+| ss_hot | 83.56, 83.74 | -1.09, -0.92 | -74 | -0.16 | 5.72 | 0.93 (0.72) |
+| ss_cold | 90.23, 90.38 | -1.16, -1.00 | -30 | -0.18 | 4.54 | 0.82 (0.66) |
 | ff_cold | 112.46, 112.47 | -1.68, -1.51 | 2.8 | -1.50 | 4.50 | 0.45 (0.28) |
 
 The gains are fitted on the same run that the agreement is judged on, so gain_err_pct tests the
