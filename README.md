@@ -216,10 +216,12 @@ With the extracted netlists as Magic writes them (one instance a finger) and SPA
 took three to six times longer (doc/failures.md F25, F27).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults,
-the pending list) took 22 min 11 s on 8 cores on a clean clone with an empty HOME (2026-12-24, the
-commit before the one that recorded it; 21 min 23 s on the run before, with the same figures), every bench on the extracted views, with the model,
-seqbench and seqflow benches; its figures and verdicts are those of the results table. Before the
-model and the logic's benches it took 18 min 56 s, and 16 min 35 s with schematic views only.
+the pending list) took 23 min 17 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
+a2b7fe4, the commit before the one that recorded it; 20 min 0 s on the run before it, 11c02d3,
+with the same figures in every row), every bench on the extracted views, with the model, seqbench
+and seqflow benches; its figures and verdicts are those of the results table. Earlier runs: 22 min
+11 s before the comparator's offset change, 18 min 56 s before the model and the logic's benches,
+16 min 35 s with schematic views only.
 
 ## References
 
