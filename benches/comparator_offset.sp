@@ -23,7 +23,7 @@
 * so it holds the systematic trip error and the offset from mismatch): offset_mv, the headline, is
 * case 0 (0.5 V at tcm_lo); offset_c0_mv .. offset_c5_mv, each case; offset_span_mv, the largest
 * minus the smallest of the six (how much the offset moves with threshold and threshold CM); and
-* one echo line per case.
+* one echo line per case; offset_failed_cases, the number of cases that read 99.
 * SPARSE 1.3 for this deck whatever the configuration selects, as in benches/comparator.sp (KLU had
 * not finished its transient after 10 minutes at tt; doc/failures.md F27). It holds no drawn block.
 .options sparse
@@ -146,6 +146,7 @@ let off = vector(ncase)
 set mvs = "_mv"
 let omax = -1000
 let omin = 1000
+let nfail = 0
 let cs = 0
 while cs < ncase
   let lo = -10
@@ -179,6 +180,9 @@ while cs < ncase
     let resc = (hi - lo)*500
   end
   let off[cs] = offc
+  if offc > 98
+    let nfail = nfail + 1
+  end
   if offc > omax
     let omax = offc
   end
@@ -198,5 +202,8 @@ if omax > 98
 end
 echo "offset_mv = $&offset_mv"
 echo "offset_span_mv = $&offset_span_mv"
+* Cases whose search did not bracket the trip (99): offset_mv holds case 0 alone, so a failed
+* search in another case would not show in its rows; offset_failed_cases has a row of its own.
+echo "offset_failed_cases = $&nfail"
 .endc
 .end

@@ -198,7 +198,8 @@ Input offset from mismatch: **3.92 mV sigma** (39 fC at 100 uV/fC), mean +0.17 m
 sigma of architecture section 3 (`make comparator-offset`: benches/comparator_offset.sp, 30 fixed
 seeds at tt, the comparator behind the real mux and level-ups with the threshold through 1 kohm a
 pin, schematic, 2026-12-24; six cases, thresholds 0.1, 0.5 and 1.1 V at both ends of the threshold
-CM, sigma 3.83 to 4.04 mV by case). It was 6.53 mV before the stage-1 loads were enlarged
+CM, sigma 3.83 to 4.04 mV by case; every case's search bracketed its trip in every sample, row
+comparator_offset_searches). It was 6.53 mV before the stage-1 loads were enlarged
 (doc/failures.md F31), which gives its split by device group.
 
 ## Conversion gain, term by term (doc/gain.md)
@@ -288,7 +289,8 @@ extracted): **10.57 mA from avdd** against 12 mA, and 0.074 mA from the 1.2 V dv
 idvdd_ma, not a row). The architecture's budget was 9.9 mA from avdd (section 5).
 
 By block, from `make supply-blocks` (`signoff sim signoff/checks/ilogate_supply_blocks.toml
-supply_blocks --corner tt`, 2026-12-24, preamp and integrator extracted): the supply bench's circuit
+supply_blocks --corner tt`, 2026-12-24, the comparator as after doc/failures.md F31, preamp and
+integrator extracted): the supply bench's circuit
 and transient with a 0 V sense source in each block's supply pins (ilogate/supply_blocks.py), the
 same 100 ns average; the command fails unless the blocks add up to the supply sources (they do, to
 0.1%). Its avdd total, 10.568 mA, equals the supply bench's.
@@ -299,7 +301,7 @@ same 100 ns average; the command fails unless the blocks add up to the supply so
 | ilogate_integrator A | 2.291 | |
 | ilogate_integrator B | 2.291 | |
 | ilogate_bias (with the vrefin follower) | 1.221 | |
-| ilogate_comparator | 0.491 | 0.0002 |
+| ilogate_comparator | 0.491 | under 0.001 |
 | ilogate_levelup x 6 | 0.277 | 0.025 |
 | ilogate_mux | 0.00003 | |
 | ilogate_seq | | 0.049 |
