@@ -54,7 +54,8 @@
 * --- bias: ibc diode with beta helpers (the gate lines carry ~20 pF and must settle at power-up) ---
 xmb ibc gl sb vss sg13_hv_nmos w=60u l=12u ng=6 ; ibc diode (closed through xmh), 10 uA; unit of the stage-1 tails
 xrsb sb vss vss rppd w=1u l=20u ; diode degeneration 5.2 k (52 mV at 10 uA), as the tails' 650 ohm at 80 uA
-xmh avdd ibc gl vss sg13_hv_nmos w=4u l=1u ; beta helper: drives the tail gate line from avdd, ibc sees one small gate
+rwh ibc ibh 1 ; wire resistance estimate, also the comparator_bias bench's loop break
+xmh avdd ibh gl vss sg13_hv_nmos w=4u l=1u ; beta helper: drives the tail gate line from avdd, ibc sees one small gate
 xmhl gl gl vss vss sg13_hv_nmos w=1u l=4u ; bleed (~2 uA) keeps the helper conducting
 xmts t_s gl sts vss sg13_hv_nmos w=480u l=12u ng=48 ; signal-pair tail 80 uA (8 units); l=12u for r_o (trip error ~ tail V_DS); matched to xmtt
 xrsts sts vss vss rppd w=8u l=20u ; tail degeneration 650 ohm (52 mV): r_o x2.5; matched to xrstt
@@ -64,7 +65,8 @@ xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 unit
 xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos reference
 xrspb spb vss vss rppd w=1u l=20u ; as xrsb
 xmpd vbpd vbp avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (gate line closed through xmph); folds are 8.6x
-xmph vss vbpd vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
+rwph vbpd vbph 1 ; wire resistance estimate, also the comparator_bias bench's loop break
+xmph vss vbph vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
 xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20; 15u and 20u brought the startup V_CE under 1.5 V but gave comparator cases with a 0 above a 1 again, F22d)
 xmpr vgc2 vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the stage-2 cascode replica
 xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner, cascodes saturated up to c_p ~2.4 V at avdd 3.0 V
