@@ -68,7 +68,7 @@ pending:
 # build/crossings/BENCH_CORNER.log and its rows are collected in build/crossings/summary.txt.
 CROSS_CONFIG := signoff/crossings/ilogate_crossings.toml
 CROSS_CORNERS := ff_hot_lowv ss_hot_bcs ff_cold_wcs ss_hot_rbcs_cwcs
-CROSS_BENCHES := comparator stability gain
+CROSS_BENCHES := comparator comparator_bias stability gain
 
 crossings: seq layout pex
 	@mkdir -p build/crossings

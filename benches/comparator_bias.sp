@@ -8,12 +8,13 @@
 * pin; sel and strobe are held low (1.2 V logic sources through 50 ohm). The bias block's other
 * outputs drive the diodes that take them in the core (ibp: the preamp's 4 x 5u/1u, ibi_a and
 * ibi_b: the integrators' 2u/2u); vcasc and vrefin carry only their wire loads.
-* Loops (cells/ilogate_comparator.spice): the tail gate line gl, set from ibc through the diode
-* xmb and its helper xmh, and the fold gate line vbp, set from vbpd through the pmos reference
-* xmpd and its helper xmph. Each is broken at the helper's gate wire (rwh: ibc to the helper,
-* rwph: vbpd to the helper, 1 ohm) with Tian's two-injection probe, as the stability bench breaks
-* the vrefin loop; phase margin = 180 deg + phase of the loop gain at its 0 dB crossing, 180 deg
-* where the gain stays under 0 dB.
+* Loops (cells/ilogate_comparator.spice): the tail-line loop, ibc through the helper xmh onto the
+* reference xmb's gate g0 and back through xmb to ibc (the line gl follows g0 through the helper's
+* copy xmhg), and the fold-line loop, vbpd through xmph onto the pmos reference xmpd's gate vbp0
+* and back through xmpd (vbp follows vbp0 through xmpg). Each is broken at the helper's gate wire
+* (rwh: ibc to the helpers, rwph: vbpd to the helpers, 1 ohm) with Tian's two-injection probe, as
+* the stability bench breaks the vrefin loop; phase margin = 180 deg + phase of the loop gain at
+* its 0 dB crossing, 180 deg where the gain stays under 0 dB.
 * Transients (strobe held low):
 * - kick: from the operating point, 1 uA for 20 ns (20 fC) into ibc at 0.1 us; ring_mv is the
 *   largest peak-to-peak of ibc and of vbpd (the loops' high-gain nodes, where an oscillation is
@@ -21,7 +22,8 @@
 * - ramp: every node from 0 V (uic), avdd and dvdd ramping in 1 us as in the startup bench;
 *   ramp_mv is the largest distance of gl and vbp (the lines that set the tail and fold currents)
 *   from their operating point from 2 to 2.5 us, 1 to 1.5 us after the ramp.
-* SPARSE 1.3, as the comparator bench (KLU stopped its operating points here).
+* SPARSE 1.3, as the comparator bench: with KLU this deck's transient operating point failed
+* ('timestep too small', 2026-12-24).
 .options sparse
 .param tcm=1.775 vthr=0.1 s0=1 tramp=1u ik=1u
 .csparam tramp={tramp}

@@ -11,7 +11,7 @@
 *   strobe_b  : complement line; not used (only its wire load)
 *   dec       : 0 / dvdd; 1 when (in_p - in_n) > (th_p - th_n); set on the rising edge of strobe,
 *               held by an SR latch until the next rising edge (strobe falling does not move it, R6)
-*   ibc       : 10 uA sourced by ilogate_bias into the diode xmb here
+*   ibc       : 10 uA sourced by ilogate_bias into the reference xmb here (node ~1.7 to 1.9 V)
 *   avdd 3.0-3.6 V, dvdd 1.08-1.32 V, vss 0
 *
 * Subtraction (reviews R2, C2, V2): two identical emitter-degenerated npn pairs, one on the signal,
@@ -41,22 +41,40 @@
 *     alone loads o), stage 2 runs at twice the current
 *     (10 k loads), and the fold-cascode gate line vbpc carries a 0.68 pF decoupling capacitor
 *     (the collector steps kicked it and, through the folds, o).
+* Bias: two reference loops set the tail gate line gl and the fold gate line vbp. Each is a
+*   reference (xmb sinking ibc, xmpd sourcing xmpb's 10 uA) whose gate is driven by a
+*   source-follower helper (xmh, xmph) from the reference's drain (ibc, vbpd). The helper drives
+*   only the reference's own gate (g0, vbp0: 2 and 0.6 pF); a matched copy of it at four times its
+*   current (xmhg, xmpg, each with its own bleed) drives the line, so the line (~37 pF of tails on
+*   gl, ~23 pF of folds and level sources on vbp) is outside the loop. The reference's drain carries
+*   the loop's dominant pole (xcb 2 pF, xcpb 1 pF, both to vss), the helper's output the second
+*   (bleed ~5 uA): phase margin 67 to 73 deg (gl loop) and 65 to 69 deg (vbp loop) at the four
+*   corners (comparator_bias bench). The lines follow their reference gates through the copies'
+*   ~0.35 and 0.5 mS, with time constants of ~70 to 75 ns. At power-up ibc and vbpd rise from vss,
+*   so gl comes up from below and vbp stays below its level (the folds run high) until the vbp loop
+*   has settled, then rises to it through its bleed; gl and vbp are within 1 mV of their operating
+*   point 1 us after a 1 us supply ramp (same bench).
 * Stage 2: degenerated npn pair (6 instances a side) with nmos cascodes (gate = replica of its own
 *   emitter + V_BE + V_GS) and rppd loads, gain ~6. Latch: sg13_hv StrongARM clocked by strobe, hv
 *   inverters, hv nmos set/reset pull-downs into an lv cross-coupled latch on dvdd (SR hold), lv
 *   output inverter.
 * Self-heating: every npn here is Nx=1 at <= 15 uA and <= 1.5 V (<= 25 uW: under 0.3 K with the
 *   kit's rth of 11 kK/W), so selft=0 leaves the kit's thermal node out (doc/failures.md F13).
-* Quiescent current from avdd: ~0.47 mA at tt (4 x 86 uA folds, ~90 uA stage 2, 2 x 5 uA level
-*   strings, ~25 uA bias and replicas; ibc's 10 uA not included); latch dynamic only.
+* Quiescent current from avdd: ~0.52 mA at tt (4 x 86 uA folds, ~100 uA stage 2, 2 x 5 uA level
+*   strings, ~70 uA bias, helpers and replicas, 40 of it the two line drivers; ibc's 10 uA not
+*   included); latch dynamic only.
 
 .subckt ilogate_comparator in_p in_n th_p th_n strobe strobe_b dec ibc avdd dvdd vss
-* --- bias: ibc diode with beta helpers (the gate lines carry ~20 pF and must settle at power-up) ---
-xmb ibc gl sb vss sg13_hv_nmos w=60u l=12u ng=6 ; ibc diode (closed through xmh), 10 uA; unit of the stage-1 tails
-xrsb sb vss vss rppd w=1u l=20u ; diode degeneration 5.2 k (52 mV at 10 uA), as the tails' 650 ohm at 80 uA
+* --- bias, nmos side: the ibc reference loop (xmb, helper xmh on xmb's own gate g0) and a matched copy
+*     of the helper (xmhg) that drives the tail gate line gl (~37 pF) outside the loop ---
+xmb ibc g0 sb vss sg13_hv_nmos w=60u l=12u ng=6 ; ibc reference (loop closed through xmh), 10 uA; unit of the stage-1 tails
+xrsb sb vss vss rppd w=1u l=20u ; reference degeneration 5.2 k (52 mV at 10 uA), as the tails' 650 ohm at 80 uA
 rwh ibc ibh 1 ; wire resistance estimate, also the comparator_bias bench's loop break
-xmh avdd ibh gl vss sg13_hv_nmos w=4u l=1u ; beta helper: drives the tail gate line from avdd, ibc sees one small gate
-xmhl gl gl vss vss sg13_hv_nmos w=1u l=4u ; bleed (~2 uA) keeps the helper conducting
+xmh avdd ibh g0 vss sg13_hv_nmos w=16u l=2u ; loop helper: drives xmb's gate (~2 pF) only, so the loop's second pole sits at ~9 MHz (~0.12 mS into ~2.2 pF), above its unity gain
+xmhl g0 g0 vss vss sg13_hv_nmos w=5u l=3u ; helper bleed, ~5 uA: sets the helper's g_m, hence that second pole
+xcb ibc vss cap_cmim w=36.5u l=36.5u ; 2 pF: dominant pole of the loop (unity gain ~2 MHz, phase margin >= 67 deg at every corner); to vss, so ibc rises from below at power-up
+xmhg avdd ibh gl vss sg13_hv_nmos w=64u l=2u ng=4 ; line driver: four copies of xmh at four times its current (same V_GS, so gl = g0); ~0.5 mS into the tails' ~37 pF: gl follows g0 with ~75 ns, without a loop around it
+xmhgl gl gl vss vss sg13_hv_nmos w=20u l=3u ng=4 ; line bleed, four copies of xmhl (~20 uA)
 xmts t_s gl sts vss sg13_hv_nmos w=480u l=12u ng=48 ; signal-pair tail 80 uA (8 units); l=12u for r_o (trip error ~ tail V_DS); matched to xmtt
 xrsts sts vss vss rppd w=8u l=20u ; tail degeneration 650 ohm (52 mV): r_o x2.5; matched to xrstt
 xmtt t_t gl stt vss sg13_hv_nmos w=480u l=12u ng=48 ; threshold-pair tail, identical to xmts
@@ -64,10 +82,15 @@ xrstt stt vss vss rppd w=8u l=20u ; matched to xrsts
 xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V, under e2's lowest level (0.2 V)
 xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos reference
 xrspb spb vss vss rppd w=1u l=20u ; as xrsb
-xmpd vbpd vbp avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (gate line closed through xmph); folds are 8.6x
+* --- bias, pmos side: the fold reference loop (xmpd, helper xmph on xmpd's own gate vbp0) and a matched
+*     copy of the helper (xmpg) that drives the fold gate line vbp (~23 pF) outside the loop ---
+xmpd vbpd vbp0 avdd avdd sg13_hv_pmos w=26u l=7u ; pmos reference, 10 uA (loop closed through xmph); folds are 8.6x
 rwph vbpd vbph 1 ; wire resistance estimate, also the comparator_bias bench's loop break
-xmph vss vbph vbp vbp sg13_hv_pmos w=4u l=1u ; pmos beta helper: pulls the fold gate line down at power-up
-xmphl vbp vbp avdd avdd sg13_hv_pmos w=10u l=7u ; bleed (~4 uA) keeps the helper conducting and pulls the ~14 pF fold gate line back up after the power-up overshoot in ~0.2 us (at ~0.8 uA it took ~1 us and the trip point sat 20 mV low for 0.5 us after the supply ramp, doc/failures.md F20; 15u and 20u brought the startup V_CE under 1.5 V but gave comparator cases with a 0 above a 1 again, F22d)
+xmph vss vbph vbp0 vbp0 sg13_hv_pmos w=16u l=2u ; loop helper: drives xmpd's gate (~0.6 pF) only, so the loop's second pole sits at ~14 MHz (~0.09 mS into ~1 pF), above its unity gain
+xmphl vbp0 vbp0 avdd avdd sg13_hv_pmos w=13u l=7u ; helper bleed, half of xmpd (~5 uA)
+xcpb vbpd vss cap_cmim w=26u l=26u ; 1 pF: dominant pole of the loop (unity gain ~3 MHz, phase margin >= 65 deg at every corner); to vss, so vbpd rises from below at power-up
+xmpg vss vbph vbp vbp sg13_hv_pmos w=64u l=2u ng=4 ; line driver: four copies of xmph at four times its current (vbp = vbp0); ~0.35 mS into the folds' ~23 pF: vbp follows vbp0 with ~70 ns
+xmpgl vbp vbp avdd avdd sg13_hv_pmos w=52u l=7u ng=4 ; line bleed, four copies of xmphl (~20 uA)
 xmpr vgc2 vbp avdd avdd sg13_hv_pmos w=13u l=7u ; 5 uA into the stage-2 cascode replica
 xmpc vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2.5u ; fold-cascode gate ~avdd - 1.45 V at 5 uA: fold V_SD 0.5-0.6 V at every corner, cascodes saturated up to c_p ~2.4 V at avdd 3.0 V
 xmpcn vbpc gl vss vss sg13_hv_nmos w=30u l=12u ng=3 ; 5 uA (half unit) into xmpc

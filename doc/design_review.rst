@@ -65,8 +65,9 @@ First round (R1 to R8)
        current-mode CM loop); AC and noise decks check their operating point; no npn above
        1.5 V V_CE in any state.
      - startup row (from all nodes at 0 V, first A and B windows counted); vce_max_v in channel and
-       startup (own rows, at most 1.5 V; 1.40 V and 1.41 V at tt; 1.53 V in startup at ss_cold,
-       open after three attempts, F22, F22d); V_BE checks of every pair in the stability and noise benches. The DC point now
+       startup (own rows, at most 1.5 V; 1.40 V and 1.38 V at tt, at most 1.48 V and 1.41 V,
+       met since the comparator's bias loops settle, F32); V_BE checks of every pair in the
+       stability and noise benches. The DC point now
        converges from scratch at every corner (F11, F13); only the startup bench starts from 0 V.
    * - R6
      - dec was to be sampled on the edge that drops strobe; a latch that precharges on that edge
@@ -181,8 +182,8 @@ README's results table names the view of each row.
        CM 1.70 to 1.85 V; the channel bench judges decisions against the held value it measured
        and lists those within 5 mV (doc/failures.md F18, F19, F20).
      - comparator bench (benches/comparator.sp, `signoff sim` at each corner, 2026-12-24), own
-       rows trip_error (1.5 mV at tt, at most 3.5 mV at ff_cold), threshold_current (at most 0.42
-       uA), decision_delay (at most 1.91 ns), decision_hold (0), every corner, met after the rework
+       rows trip_error (0.50 mV at tt, at most 3.5 mV at ff_cold), threshold_current (at most 0.40
+       uA), decision_delay (at most 1.92 ns), decision_hold (0), every corner, met after the rework
        of F22b; channel bench near_threshold (0 windows at every corner). Crossing ff_cold_wcs:
        doc/crossings.md.
    * - C3
@@ -273,3 +274,22 @@ Review of the revised plan (V1 to V5)
        pedestal-channel`: 7.58 against 7.57 mV sigma, at most 0.12 mV apart sample by sample;
        doc/failures.md F14).
      - CI time and the per-bench CPU table in the README.
+
+Later finding (B1)
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Comparator helper loops at -6 to +1 deg: a kick rang on; 7.5 mV under threshold read 1
+       (ss_cold).
+     - blocks trip_error
+     - Helpers drive only their references' gates; matched copies drive the lines (F32).
+     - comparator_bias bench: pm_cmp_gl, pm_cmp_vbp, cmp_bias_ring, cmp_bias_ramp.

@@ -43,12 +43,12 @@ A's first window has closed.
 From `signoff run` on every configuration in signoff/ in .ci/run on a clean clone of this
 repository, 2026-12-24 (typical corner tt: 3.3 V, 27 C, dvdd 1.2 V; the corners ss_cold, ss_hot and
 ff_cold of the locked limits). The channel's configuration ends SIGNOFF OPEN (every failure stands
-on signoff/pending: vbc_pulses and vce_startup; its three planted faults are caught), the two drawn
-blocks' configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench
-simulates the drawn preamp's and integrator's extracted netlists (`make pex`: signoff's
-extraction with selft=0 put back and each transistor's parallel fingers written as one device,
-doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as schematics:
-"extracted" below. The comparator bench holds no drawn block. Two-path rows give A then B.
+on signoff/pending: vbc_pulses; its three planted faults are caught), the two drawn blocks'
+configurations SIGNOFF PASS (the preamp's layout fault caught by LVS). Every channel bench simulates
+the drawn preamp's and integrator's extracted netlists (`make pex`: signoff's extraction with
+selft=0 put back and each transistor's parallel fingers written as one device, doc/failures.md F27)
+with the bias, mux, comparator, level-ups and sequencer as schematics: "extracted" below. The
+comparator and comparator_bias benches hold no drawn block. Two-path rows give A then B.
 
 | Row | Limit | Typical (tt) | Worst over corners | View | Status |
 |---|---|---|---|---|---|
@@ -64,14 +64,14 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | pm_integrate | 60 deg | 71.3, 69.8 | 66.3 (ff_cold) | extracted | met |
 | pm_reset | 60 deg | 116.0, 115.7 | 98.3 (ss_hot) | extracted | met |
 | pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | met |
-| supply_current | 12 mA | 10.57 mA | tt only | extracted | met |
+| supply_current | 12 mA | 10.61 mA | tt only | extracted | met |
 | startup | 0 windows | 0 | 0 (all four) | extracted | met |
 | model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0, 0 | no corners | model and RTL (Icarus) | met |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | - | setup 0.948 ns, hold 0.126 ns, 0 violations (slow and fast Liberty) | routed (ORFS) | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | met |
-| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold, F22e) | extracted | pending, out of reach (F22e) |
+| own: vce_startup | 1.5 V | 1.38 V | 1.41 V (ss_cold) | extracted | met |
 | own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | extracted | met |
 | own: residue_charge | 9.9 pC | 10.0 pC | 9.997 pC (ff_cold) | extracted | met |
 | own: startup_early_strobes | 0 | 0 | 0 (all four) | extracted | met |
@@ -79,21 +79,27 @@ doc/failures.md F27) with the bias, mux, comparator, level-ups and sequencer as 
 | own: rppd_noise | 0.9 to 1.1 | 1.00 | tt only | extracted | met |
 | own: vbc_op | 0.3 V | 0.05 V | 0.14 V (ss_cold) | extracted | met |
 | own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold, F22e) | extracted | pending, out of reach (F22e) |
-| own: trip_error | 5 mV | 0.50 mV | 3.54 mV (ss_hot) | schematic | met |
+| own: trip_error | 5 mV | 0.50 mV | 3.50 mV (ff_cold) | schematic | met |
 | own: threshold_current | 1 uA | 0.29 uA | 0.40 uA (ss_hot) | schematic | met |
-| own: decision_delay | 3 ns | 1.28 ns | 1.91 ns (ss_hot) | schematic | met |
+| own: decision_delay | 3 ns | 1.28 ns | 1.92 ns (ss_hot) | schematic | met |
 | own: decision_hold | 0 | 0 | 0 (all four) | schematic | met |
 | own: model_trip_error | 5 mV | 0.5 mV | 3.5 mV (ff_cold) | schematic (model bench, 3 cases) | met |
+| own: pm_cmp_gl | 60 deg | 69.9 | 67.0 (ff_cold) | schematic (comparator_bias bench) | met |
+| own: pm_cmp_vbp | 60 deg | 67.3 | 65.4 (ff_cold) | schematic | met |
+| own: cmp_bias_ring | 1 mV | under 1e-8 mV | under 1e-8 mV (all four) | schematic | met |
+| own: cmp_bias_ramp | 1 mV | 0.005 mV | 0.005 mV (tt) | schematic | met |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | met |
 
-vbc_pulses and vce_startup stay open after four recorded attempts (doc/failures.md F22, F22b to
-F22e), out of reach of the comparator's input stage as planned (the analysis in F22e): at ff_cold
-the signal pair's p side saturates softly at large held V_d (its fold gives 86 uA against the 80 uA
-tail), at ss_cold the bias lines still settle 0.2 us after the supply ramp, and the collector levels
-that mend the first (0.285 V) make the second worse and fail the comparator at ss. The comparator's
-offset from mismatch is 3.92 mV sigma against the 5 mV of architecture section 3 (`make
-comparator-offset`, F31).
+vbc_pulses stays open after four recorded attempts (doc/failures.md F22, F22b to F22e), out of reach
+of the comparator's input stage as planned (the analysis in F22e): at ff_cold the signal pair's p
+side saturates softly at large held V_d (its fold gives 86 uA against the 80 uA tail); the collector
+levels that met it (0.285 V) failed the comparator bench at ss. The comparator's bias is two
+reference loops, each with its helper on the reference's own gate and a matched copy driving the
+gate line (F32): their phase margins, a kick's ringing and the lines' settling after a supply ramp
+are the rows pm_cmp_gl, pm_cmp_vbp, cmp_bias_ring and cmp_bias_ramp (benches/comparator_bias.sp).
+The comparator's offset from mismatch is 3.98 mV sigma against the 5 mV of architecture section 3
+(`make comparator-offset`, F31, F32).
 
 The drawn blocks (signoff/ilogate_preamp.toml, signoff/ilogate_integrator.toml): zero DRC errors in
 the kit's KLayout deck, LVS match, capacitance extraction; the preamp 17,930 um2, the integrator

@@ -1,13 +1,15 @@
 # Crossings of the ranges
 
 The specification's own step before the corners count as closed: each block's shortest bench once
-at the crossings that the ranges allow and the four locked corners do not cover. The slow and
-cold crossing is the locked ss_cold. Run with `make crossings` (configuration
+at the crossings that the ranges allow and the four locked corners do not cover. The slow and cold
+crossing is the locked ss_cold. Run with `make crossings` (configuration
 signoff/crossings/ilogate_crossings.toml, outside CI): the comparator bench (mux, comparator,
-level-ups), the stability bench (bias, preamp, both integrators, in integrate and reset) and the
-gain bench (the whole channel). Every figure in the first table is from one run of `make crossings`,
-2026-12-24, with the drawn preamp and integrator extracted (fingers merged, doc/failures.md F27),
-the reworked comparator (F22b) and the faster level-up (F21); the first run (schematic views,
+level-ups), the comparator_bias bench (the comparator's bias loops fed from ilogate_bias), the
+stability bench (bias, preamp, both integrators, in integrate and reset) and the gain bench (the
+whole channel). The stability and gain rows of the first table are from one run of `make
+crossings`, 2026-12-24, with the drawn preamp and integrator extracted (fingers merged,
+doc/failures.md F27), the reworked comparator (F22b) and the faster level-up (F21); the
+comparator's rows are from the runs named under the table; the first run (schematic views,
 2026-12-23) and its failures follow it.
 
 | Corner | Process, avdd, T | rppd, cap_cmim, hbt |
@@ -26,15 +28,18 @@ the reworked comparator (F22b) and the faster level-up (F21); the first run (sch
 | pm_vrefin | 60 deg | 67.0 | 69.1 | 70.3 | 72.6 |
 | vbc_op | 0.3 V | 0.063 | 0.067 | 0.143 | 0.067 |
 | trip_error | 5 mV | 2.50 | 2.53 | 0.50 | 2.53 |
-| threshold_current | 1 uA | 0.26 | 0.45 | 0.73 | 0.44 |
-| decision_delay | 3 ns | 1.60 | 2.06 | 0.90 | 1.99 |
+| threshold_current | 1 uA | 0.25 | 0.45 | 0.70 | 0.44 |
+| decision_delay | 3 ns | 1.58 | 2.02 | 0.90 | 1.96 |
 | decision_hold | 0 | 0 | 0 | 0 | 0 |
+| pm_cmp_gl | 60 deg | 66.6 | 67.5 | 72.0 | 70.8 |
+| pm_cmp_vbp | 60 deg | 65.7 | 66.7 | 67.9 | 69.2 |
+| cmp_bias_ring | 1 mV | under 1e-8 | under 1e-8 | under 1e-8 | under 1e-8 |
+| cmp_bias_ramp | 1 mV | 0.0006 | 0.005 | 0.002 | 0.004 |
 
-The comparator's four rows above are from its bench rerun at each crossing after the stage-1 loads
-were enlarged for the offset budget (`signoff sim signoff/crossings/ilogate_crossings.toml
-comparator --corner C`, 2026-12-24, doc/failures.md F31); before that change `make crossings` gave
-trip errors 2.50, 3.52, 0.50, 2.53 mV, threshold currents 0.27, 0.46, 0.79, 0.45 uA and decision
-delays 1.62, 1.92, 0.91, 1.92 ns at the same crossings.
+The comparator's rows above (the comparator bench's four and the comparator_bias bench's four) are
+from those two benches run at each crossing with the comparator's bias as it is now, reference
+loops with their lines outside them (`signoff sim signoff/crossings/ilogate_crossings.toml BENCH
+--corner C`, schematic, 2026-12-24, doc/failures.md F32); `make crossings` runs both.
 
 Every row is met at every crossing. The stability bench's operating point at ff_cold_wcs, which
 had not converged in the first run, converges on the extracted netlists with KLU (F26, F27). The

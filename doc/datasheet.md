@@ -112,14 +112,14 @@ with its corner; "tt only" where the row is judged at tt alone.
 | pm_integrate | 60 deg | 71.3, 69.8 | 66.3 (ff_cold) | extracted | signoff run | met |
 | pm_reset | 60 deg | 116.0, 115.7 | 98.3 (ss_hot) | extracted | signoff run | met |
 | pm_common_mode | 60 deg | 72.8, 72.6 | 70.3 (ff_cold) | extracted | signoff run | met |
-| supply_current | 12 mA | 10.57 mA | tt only | extracted | signoff run | met |
+| supply_current | 12 mA | 10.61 mA | tt only | extracted | signoff run | met |
 | startup | 0 windows | 0 | 0 (all four) | extracted | signoff run | met |
 | model_agreement | 3 % | 0.64 % | 0.93 % (ss_hot) | model against extracted | `signoff sim signoff/ilogate.toml model --corner C`, 2026-12-24 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | no corners | model and RTL (Icarus) | `signoff sim signoff/ilogate.toml seqbench`, 2026-12-24 | met |
 | logic_setup, logic_hold, logic_routed | 0 ns, 0 ns, 0 | setup 0.948 ns, hold 0.126 ns, 0 violations | slow and fast Liberty, 5% derate | routed (ORFS) | `signoff sim signoff/ilogate.toml seqflow`, 2026-12-24 | met |
 | own: overrange_recovery | 0 windows | 0 | 0 (all four) | extracted | signoff run | met |
 | own: vce_channel | 1.5 V | 1.40 V | 1.48 V (ff_cold) | extracted | signoff run | met |
-| own: vce_startup | 1.5 V | 1.41 V | 1.53 V (ss_cold) | extracted | signoff run | pending, out of reach (F22e) |
+| own: vce_startup | 1.5 V | 1.38 V | 1.41 V (ss_cold) | extracted | signoff run | met |
 | own: vrefin_dip | 30 mV | 14.7 mV | 16.4 mV (ss_hot) | extracted | signoff run | met |
 | own: residue_charge | 9.9 pC (min) | 10.0 pC | 9.997 pC (ff_cold) | extracted | signoff run | met |
 | own: startup_early_strobes | 0 | 0 | 0 (all four) | extracted | signoff run | met |
@@ -127,10 +127,14 @@ with its corner; "tt only" where the row is judged at tt alone.
 | own: rppd_noise | 0.9 to 1.1 of 4kTR | 1.00 | tt only | extracted | signoff run | met |
 | own: vbc_op | 0.3 V | 0.05 V | 0.14 V (ss_cold) | extracted | signoff run | met |
 | own: vbc_pulses | 0.3 V | 0.22 V | 0.44 V (ff_cold) | extracted | signoff run | pending, out of reach (F22e) |
-| own: trip_error | 5 mV | 0.50 mV | 3.54 mV (ss_hot) | schematic | signoff run | met |
+| own: trip_error | 5 mV | 0.50 mV | 3.50 mV (ff_cold) | schematic | signoff run | met |
 | own: threshold_current | 1 uA | 0.29 uA | 0.40 uA (ss_hot) | schematic | signoff run | met |
-| own: decision_delay (strobe to dec) | 3 ns | 1.28 ns | 1.91 ns (ss_hot) | schematic | signoff run | met |
+| own: decision_delay (strobe to dec) | 3 ns | 1.28 ns | 1.92 ns (ss_hot) | schematic | signoff run | met |
 | own: decision_hold | 0 strobes | 0 | 0 (all four) | schematic | same | met |
+| own: pm_cmp_gl (comparator's tail-line reference loop) | 60 deg | 69.9 | 67.0 (ff_cold) | schematic | signoff run | met |
+| own: pm_cmp_vbp (comparator's fold-line reference loop) | 60 deg | 67.3 | 65.4 (ff_cold) | schematic | same | met |
+| own: cmp_bias_ring (4 us after a 20 fC kick into ibc) | 1 mV | under 1e-8 mV | under 1e-8 mV (all four) | schematic | same | met |
+| own: cmp_bias_ramp (gl, vbp 1 us after the supply ramp) | 1 mV | 0.005 mV | 0.005 mV (tt) | schematic | same | met |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | `signoff run signoff/ilogate_preamp.toml`, 2026-12-24 | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | `signoff run signoff/ilogate_integrator.toml`, 2026-12-24 | met |
 
@@ -191,16 +195,16 @@ bench reads its held values while the other path is quiet.
 
 ### Decision
 
-strobe to dec: 1.28 ns (tt) to 1.91 ns (ss_hot), 1 mV or more of overdrive (row decision_delay,
+strobe to dec: 1.28 ns (tt) to 1.92 ns (ss_hot), 1 mV or more of overdrive (row decision_delay,
 comparator bench, schematic). hit and hit_win change on the clk edge one slot after the strobe.
 
-Input offset from mismatch: **3.92 mV sigma** (39 fC at 100 uV/fC), mean +0.17 mV, against the 5 mV
+Input offset from mismatch: **3.98 mV sigma** (40 fC at 100 uV/fC), mean -0.20 mV, against the 5 mV
 sigma of architecture section 3 (`make comparator-offset`: benches/comparator_offset.sp, 30 fixed
 seeds at tt, the comparator behind the real mux and level-ups with the threshold through 1 kohm a
 pin, schematic, 2026-12-24; six cases, thresholds 0.1, 0.5 and 1.1 V at both ends of the threshold
-CM, sigma 3.83 to 4.04 mV by case; every case's search bracketed its trip in every sample, row
-comparator_offset_searches). It was 6.53 mV before the stage-1 loads were enlarged
-(doc/failures.md F31), which gives its split by device group.
+CM, sigma 3.88 to 4.68 mV by case, the 1.1 V cases highest; every case's search bracketed its trip
+in every sample, row comparator_offset_searches). doc/failures.md F31 gives its split by device
+group, F32 why the by-case figures differ from F31's run.
 
 ## Conversion gain, term by term (doc/gain.md)
 
@@ -285,15 +289,15 @@ deck's sweep ends.
 ## Supply current
 
 Total at tt (supply bench, average over 100 ns with the clock running and no input; signoff run,
-extracted): **10.57 mA from avdd** against 12 mA, and 0.074 mA from the 1.2 V dvdd (the bench's
+extracted): **10.61 mA from avdd** against 12 mA, and 0.074 mA from the 1.2 V dvdd (the bench's
 idvdd_ma, not a row). The architecture's budget was 9.9 mA from avdd (section 5).
 
 By block, from `make supply-blocks` (`signoff sim signoff/checks/ilogate_supply_blocks.toml
-supply_blocks --corner tt`, 2026-12-24, the comparator as after doc/failures.md F31, preamp and
+supply_blocks --corner tt`, 2026-12-24, the comparator as after doc/failures.md F32, preamp and
 integrator extracted): the supply bench's circuit
 and transient with a 0 V sense source in each block's supply pins (ilogate/supply_blocks.py), the
 same 100 ns average; the command fails unless the blocks add up to the supply sources (they do, to
-0.1%). Its avdd total, 10.568 mA, equals the supply bench's.
+0.1%). Its avdd total, 10.614 mA, equals the supply bench's.
 
 | Block | avdd (mA, tt) | dvdd (mA, tt) |
 |---|---|---|
@@ -301,11 +305,11 @@ same 100 ns average; the command fails unless the blocks add up to the supply so
 | ilogate_integrator A | 2.291 | |
 | ilogate_integrator B | 2.291 | |
 | ilogate_bias (with the vrefin follower) | 1.221 | |
-| ilogate_comparator | 0.491 | under 0.001 |
+| ilogate_comparator | 0.537 | under 0.001 |
 | ilogate_levelup x 6 | 0.277 | 0.025 |
 | ilogate_mux | 0.00003 | |
 | ilogate_seq | | 0.049 |
-| Total (the supply sources) | 10.568 | 0.074 |
+| Total (the supply sources) | 10.614 | 0.074 |
 
 The level-ups' 0.28 mA is their dynamic current (six lines switching at 20 to 40 MHz into their
 loads, and the crossover current), which the cells' design values (about 10.2 mA in all) left out.
@@ -389,6 +393,6 @@ tt (preamp and integrator extracted) and runs it in Icarus; every check of both 
 
 ## Pending
 
-- vbc_pulses (0.44 V at ff_cold) and vce_startup (1.53 V at ss_cold): unmet after four recorded
-  attempts, out of reach of the comparator's input stage as planned (doc/failures.md F22 to F22e,
-  the analysis in F22e); they stay on signoff/pending, still run and printed.
+- vbc_pulses (0.44 V at ff_cold): unmet after four recorded attempts, out of reach of the
+  comparator's input stage as planned (doc/failures.md F22 to F22e, the analysis in F22e); it stays
+  on signoff/pending, still run and printed.

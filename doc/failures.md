@@ -730,3 +730,71 @@ named.
   no hold failure. Channel (tt, ff_cold), linearity (ff_cold; vbc_pulses 0.438 V, was 0.440), supply
   (10.568 mA), startup (ss_cold), pedestal (7.58 mV), model (tt) and stability (ff_cold) benches
   gave their previous figures.
+
+## F32. The comparator's bias helper loops oscillated
+
+- Symptom: benches/comparator_bias.sp (the comparator fed from ilogate_bias, behind the mux and the
+  sel and strobe level-ups with the core's wire loads; `signoff sim ... comparator_bias`, schematic,
+  2026-12-24): the tail-line loop (ibc, helper xmh, gl, reference xmb) had a phase margin of -4.6
+  deg at tt (-4.9 ss_cold, -3.3 ss_hot, -5.6 ff_cold), the fold-line loop (vbpd, xmph, vbp, xmpd)
+  -0.4 deg (+0.5, +0.5, -0.9), both with 51 to 55 dB of DC gain and unity gain at 2.7 to 6 MHz. A
+  20 fC kick into ibc from the operating point grew into a limit cycle: 4 us later 1.1 to 1.5 V
+  peak-to-peak on ibc, 14 to 17 mV on gl, 43 to 69 mV on vbp at the four corners. 1 to 1.5 us after
+  a 1 us supply ramp gl or vbp was still 26 to 71 mV from its operating point. The run that found
+  the fault (the same circuit, held values stepped by 1.5 mV around the threshold after the kick;
+  not one of the project's benches) decided a V_d 7.5 mV below the threshold as 1 at ss_cold, and
+  its decisions around the threshold were not monotone.
+- Cause: neither loop had a dominant pole. ibc and vbpd are high-impedance nodes (the reference's
+  and the bias mirror's output resistances, tens of fF), and each helper was a source follower on a
+  small bleed (0.75 uA on gl, 3.9 uA on vbp, operating points at tt) driving the whole gate line
+  (~39 pF of tail gates on gl, ~22 pF of fold gates on vbp): the line pole at ~0.1 MHz (gl) and
+  ~0.5 MHz (vbp) lay close to the drain's, far under the unity gain. No bench had seen it: the
+  comparator and channel benches start from the DC point and last at most 1.5 us, the comparator
+  benches fed ibc from an ideal 10 uA source, the startup bench ends 0.25 us after its ramp, and
+  the stability bench broke only the integrators' and vrefin's loops. F20 and F22d had enlarged or
+  tried to enlarge the bleeds against the symptoms (F22e saw both loops saturate after the ramp).
+- Tried (dev runs of the comparator_bias deck on copies of the cell, 2026-12-24):
+  - a capacitor at ibc, helpers unchanged: 1, 5, 20 pF gave 7, 18, 37 deg at tt (the line pole at
+    ~0.1 MHz); with a 4u/1u bleed, 1 and 5 pF gave 23 and 55 deg;
+  - the line still inside the loop, helpers and bleeds at ~21 uA, 2 pF at ibc and vbpd: 44 to 48
+    deg; 4 pF: 60 to 64 deg, but with the capacitors to vss (ibc) and avdd (vbpd) each stage waited
+    for the one before it to charge 4 pF at 10 uA, and vbp came down from avdd only ~1 us after the
+    ramp (0.2 V off at 2 us at ss_cold); with them the other way round, gl overshot by 0.2 V and vbp
+    by -0.45 V at the end of the ramp, and both were within a few mV only ~1.5 us later;
+  - the line behind a resistor from the helper's output (1 to 4 kohm): a lag-lead in the loop, -21
+    to +26 deg (gl loop) and 30 to 57 deg (vbp loop);
+  - helpers on the references' own gates and matched copies driving the lines (the fix below) with
+    copies at the loop helpers' ~5 uA: stable (68 to 76 deg with 2 pF on each drain), but the lines
+    followed only through ~0.12 mS, vbp 28 to 89 mV off 1 to 1.5 us after the ramp; with the 1 pF
+    on vbpd to avdd, vbp came down from avdd only after vbpd had discharged it, and the first stage's
+    output was still 1.3 V low 0.1 us after the ramp at ss_cold.
+- Fix (cells/ilogate_comparator.spice): each loop's helper drives only its reference's own gate
+  (xmh onto g0, xmb's ~2 pF; xmph onto vbp0, xmpd's ~0.6 pF) with a ~5 uA bleed, which puts the
+  loop's second pole at ~9 and ~14 MHz; the reference's drain carries the dominant pole (cap_cmim
+  2 pF on ibc, 1 pF on vbpd, both to vss, so that both rise from below at power-up); a matched copy
+  of each helper at four times its current, with four copies of its bleed (~20 uA), drives the line
+  outside the loop (gl = g0 and vbp = vbp0 at the operating point, to their mismatch), ~0.5 and
+  ~0.35 mS into the lines. The comparator's avdd current rises by ~46 uA (two ~20 uA line drivers).
+- Runs (signoff sim, schematic comparator, drawn preamp and integrator extracted, 2026-12-24):
+  comparator_bias: phase margin 69.9 (tt), 72.6 (ss_cold), 72.3 (ss_hot), 67.0 deg (ff_cold) for
+  the gl loop and 67.3, 68.9, 69.1, 65.4 deg for the vbp loop (unity gain 1.6 to 2.5 and 2.5 to
+  3.8 MHz); the kick leaves under 1e-8 mV 4 us later; gl and vbp within 0.005 mV of their operating
+  point 1 to 1.5 us after the ramp; at the four crossings 66.6 deg and more, 65.7 deg and more.
+  comparator: trip error 0.50 (tt), 1.46 (ss_cold), 1.54 (ss_hot, was 3.53), 3.50 mV (ff_cold);
+  decision delay 1.28, 1.36, 1.92, 0.90 ns; threshold current at most 0.40 uA; no hold failure;
+  quiescent 523 uA at tt. startup: 0 windows wrong at every corner, vce_max_v 1.378 (tt), 1.414
+  (ss_cold, was 1.53), 1.302 (ss_hot), 1.413 V (ff_cold): row vce_startup is met. linearity:
+  vbc_pulses 0.220 (tt), 0.195 (ss_cold), 0.087 (ss_hot), 0.438 V (ff_cold, the p side at large
+  V_d of F22e; still open), inl as before. channel: 0 windows wrong and 0 over-range errors at every
+  corner, vce_channel 1.396 to 1.477 V. stability: every row as before, vbc_op 0.05 to 0.14 V.
+  model: agreement 0.45 to 0.93 %, model_trip_error at most 3.5 mV (ff_cold), the fitted
+  parameters as before at every corner. supply: 10.614 mA at tt (was 10.568); `make supply-blocks`:
+  the comparator 0.537 mA (was 0.491). `make comparator-offset`: 3.98 mV sigma, mean -0.20 mV,
+  3.88 to 4.68 mV by case (F31's run: 3.92, +0.17, 3.83 to 4.04). Six new devices (the line
+  drivers, their bleeds, the two capacitors) stand ahead of the rest of the cell, so the later
+  devices most likely take other draws than in F31's run: with the mismatch of the eight helper,
+  bleed and driver MOS switched off (the kit's mm_ok=0, dev run of the same 30 seeds) the samples
+  read 4.43 mV, higher, so the difference lies in the draws, not in these devices. In the
+  comparator bench at tt, a 5 mV source in series with either line driver (gl or vbp 5 mV off its
+  reference gate: about 3 and 5 times the copies' offset sigma, ~1.6 and ~1 mV by the kit's V_T
+  mismatch coefficients) moved no trip point of the 12 cases (resolution 1 mV, dev run).
