@@ -197,37 +197,42 @@ Outside CI:
 One ngspice thread a run, the drawn blocks extracted (fingers merged, F27), KLU with rshunt 1e12
 (the comparator and noise decks select SPARSE 1.3), reltol 1e-3, on this machine: wall time of one
 run of the `signoff run signoff/ilogate.toml` of the results above, with up to eight runs sharing
-the eight cores (comparator: `signoff sim`, four runs at once), 2026-12-24. Every bench but startup
-starts from the channel's DC operating point.
+the eight cores, 2026-12-24. Every bench but startup starts from the channel's DC operating point.
+The machine ran these about twice as slowly as in the earlier runs: the comparator bench alone at
+tt (`signoff sim`, nothing else running) took 2 min 19 s on the commit before the comparator's bias
+change and 2 min 22 s after it, against 1 min 9 s in the earlier table with four runs at once.
 
 | Bench | Simulated | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| channel | 22 windows (about 0.6 us) | 5 min 43 s | 5 min 26 s | 6 min 4 s | 5 min 58 s |
-| startup | 1 us ramp, then 250 ns | 4 min 1 s | 4 min 7 s | 4 min 16 s | 4 min 6 s |
-| linearity | 431 ns | 4 min 11 s | 3 min 51 s | 4 min 22 s | 4 min 15 s |
-| residue | 225 ns | 1 min 59 s | 1 min 57 s | 2 min 14 s | 2 min 4 s |
-| gain | 131 ns | 1 min 24 s | 1 min 16 s | 1 min 19 s | 1 min 24 s |
-| stability | 7 operating points, 18 AC sweeps | 3 min 59 s | 3 min 37 s | 3 min 46 s | 3 min 22 s |
-| comparator | 12 cases, 1.5 us | 1 min 9 s | 1 min 9 s | 1 min 19 s | 1 min 20 s |
-| pedestal (30 samples) | 131 ns each | 26 to 40 s a sample | tt only | | |
-| supply | 125 ns | 1 min 20 s | tt only | | |
-| noise (command) | operating points, .noise | 28 s | tt only | | |
+| channel | 22 windows (about 0.6 us) | 10 min 15 s | 10 min 9 s | 10 min 55 s | 9 min 44 s |
+| startup | 1 us ramp, then 250 ns | 7 min 23 s | 7 min 46 s | 7 min 34 s | 8 min 26 s |
+| linearity | 431 ns | 6 min 58 s | 6 min 27 s | 7 min 17 s | 7 min 39 s |
+| residue | 225 ns | 3 min 17 s | 3 min 18 s | 3 min 49 s | 3 min 47 s |
+| gain | 131 ns | 2 min 36 s | 2 min 12 s | 2 min 27 s | 2 min 16 s |
+| stability | 7 operating points, 18 AC sweeps | 7 min 22 s | 7 min 58 s | 7 min 4 s | 6 min 6 s |
+| comparator | 12 cases, 1.5 us | 2 min 59 s | 2 min 51 s | 3 min 5 s | 3 min 5 s |
+| comparator_bias | 2 operating points, 4 AC sweeps, 5.1 us from the operating point, 2.5 us from 0 V | 31 s | 33 s | 28 s | 29 s |
+| pedestal (30 samples) | 131 ns each | 45 s to 1 min 12 s a sample | tt only | | |
+| supply | 125 ns | 2 min 7 s | tt only | | |
+| noise (command) | operating points, .noise | 1 min 0 s | tt only | | |
 | seqbench (command) | Icarus, 4 reset trials of 48 windows (about 4.8 us) | under 1 s (`sh benches/seqbench.sh`, 2026-12-24) | no corners | | |
-| seqflow (command) | ORFS, synthesis to final report | 50 s (`signoff sim`) | no corners | | |
+| seqflow (command) | ORFS, synthesis to final report | 1 min 56 s | no corners | | |
 | comparator_offset (outside CI, `make comparator-offset`) | 6 cases, 42 strobes | 48 s; 30 samples 8 min 40 s at -j 3 (2026-12-24) | tt only | | |
 | supply_blocks (command, outside CI, `make supply-blocks`) | 125 ns, SPARSE 1.3 | 1 min 27 s (2026-12-24) | tt only | | |
-| model (command) | noise, 3 comparator cases, one integrator's reset, 6 channel windows (about 200 ns), Icarus | 2 min 29 s | 2 min 25 s | 2 min 30 s | 2 min 26 s |
+| model (command) | noise, 3 comparator cases, one integrator's reset, 6 channel windows (about 200 ns), Icarus | 5 min 40 s | 5 min 29 s | 5 min 43 s | 5 min 56 s |
 
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
 took three to six times longer (doc/failures.md F25, F27).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults,
-the pending list) took 23 min 17 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
-a2b7fe4, the commit before the one that recorded it; 20 min 0 s on the run before it, 11c02d3,
-with the same figures in every row), every bench on the extracted views, with the model, seqbench
-and seqflow benches; its figures and verdicts are those of the results table. Earlier runs: 22 min
-11 s before the comparator's offset change, 18 min 56 s before the model and the logic's benches,
-16 min 35 s with schematic views only.
+the pending list) took 42 min 9 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
+f53e196, the comparator's bias change; the commit that records it changes only this file), every
+bench on the extracted views, with the model, seqbench and seqflow benches; its figures and
+verdicts are those of the results table. That is over the specification's 30-minute aim: the
+benches ran about twice as slowly as before on this machine (above), while the comparator_bias
+bench adds about 30 s a corner. Earlier runs: 23 min 17 s and 20 min 0 s before the comparator's
+bias change, 22 min 11 s before its offset change, 18 min 56 s before the model and the logic's
+benches, 16 min 35 s with schematic views only.
 
 ## References
 
