@@ -118,7 +118,7 @@ setplot const
 let gl_op = $glv
 let vbp_op = $vbpv
 
-* ---- loop gains: lp 0 = gl (ibc -> xmh -> gl -> xmb -> ibc), 1 = vbp (vbpd -> xmph -> vbp -> xmpd) ----
+* ---- loop gains: lp 0 = tail line (ibc -> xmh -> g0 -> xmb -> ibc), 1 = fold line (vbpd -> xmph -> vbp0 -> xmpd -> vbpd) ----
 let lp = 0
 while lp le 1
   if lp = 0

@@ -79,7 +79,7 @@ xmts t_s gl sts vss sg13_hv_nmos w=480u l=12u ng=48 ; signal-pair tail 80 uA (8 
 xrsts sts vss vss rppd w=8u l=20u ; tail degeneration 650 ohm (52 mV): r_o x2.5; matched to xrstt
 xmtt t_t gl stt vss sg13_hv_nmos w=480u l=12u ng=48 ; threshold-pair tail, identical to xmts
 xrstt stt vss vss rppd w=8u l=20u ; matched to xrsts
-xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~90 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V, under e2's lowest level (0.2 V)
+xmt2 e2 gl vss vss sg13_hv_nmos w=128u l=4u ng=16 ; stage-2 tail ~100 uA (16 units at l=4u): twice the first cut for a 10 k load; Vdsat ~0.15 V, under e2's lowest level (0.2 V)
 xmpb vbpd gl spb vss sg13_hv_nmos w=60u l=12u ng=6 ; 10 uA into the pmos reference
 xrspb spb vss vss rppd w=1u l=20u ; as xrsb
 * --- bias, pmos side: the fold reference loop (xmpd, helper xmph on xmpd's own gate vbp0) and a matched

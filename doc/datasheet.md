@@ -134,7 +134,7 @@ with its corner; "tt only" where the row is judged at tt alone.
 | own: pm_cmp_gl (comparator's tail-line reference loop) | 60 deg | 69.9 | 67.0 (ff_cold) | schematic | signoff run | met |
 | own: pm_cmp_vbp (comparator's fold-line reference loop) | 60 deg | 67.3 | 65.4 (ff_cold) | schematic | same | met |
 | own: cmp_bias_ring (4 us after a 20 fC kick into ibc) | 1 mV | under 1e-8 mV | under 1e-8 mV (all four) | schematic | same | met |
-| own: cmp_bias_ramp (gl, vbp 1 us after the supply ramp) | 1 mV | 0.005 mV | 0.005 mV (tt) | schematic | same | met |
+| own: cmp_bias_ramp (gl, vbp 1 to 1.5 us after the supply ramp) | 1 mV | 0.005 mV | 0.005 mV (tt) | schematic | same | met |
 | preamp: preamp_current_gain | 0.905 to 1.02 | 0.945 | 0.915 (ss_hot) | extracted | `signoff run signoff/ilogate_preamp.toml`, 2026-12-24 | met |
 | integrator: integrator_charge_gain | 280 to 390 uV/fC | 331.0 | 300.4 (ss_hot) | extracted | `signoff run signoff/ilogate_integrator.toml`, 2026-12-24 | met |
 
