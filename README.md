@@ -226,7 +226,8 @@ took three to six times longer (doc/failures.md F25, F27).
 
 The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults,
 the pending list) took 42 min 9 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
-f53e196, the comparator's bias change; the commit that records it changes only this file), every
+f53e196, the comparator's bias change; 32 min 14 s on 6cafff1, which changed only comments and
+text since, with the same figures), every
 bench on the extracted views, with the model, seqbench and seqflow benches; its figures and
 verdicts are those of the results table. That is over the specification's 30-minute aim: the
 benches ran about twice as slowly as before on this machine (above), while the comparator_bias
