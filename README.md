@@ -224,16 +224,15 @@ change and 2 min 22 s after it, against 1 min 9 s in the earlier table with four
 With the extracted netlists as Magic writes them (one instance a finger) and SPARSE 1.3, each run
 took three to six times longer (doc/failures.md F25, F27).
 
-The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults,
-the pending list) took 42 min 9 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
-f53e196, the comparator's bias change; 32 min 14 s on 6cafff1, which changed only comments and
-text since, with the same figures), every
-bench on the extracted views, with the model, seqbench and seqflow benches; its figures and
-verdicts are those of the results table. That is over the specification's 30-minute aim: the
-benches ran about twice as slowly as before on this machine (above), while the comparator_bias
-bench adds about 30 s a corner. Earlier runs: 23 min 17 s and 20 min 0 s before the comparator's
-bias change, 22 min 11 s before its offset change, 18 min 56 s before the model and the logic's
-benches, 16 min 35 s with schematic views only.
+The whole of .ci/run (tests, `signoff run` on the three configurations with their five faults, the
+pending list) took 42 min 9 s on 8 cores on a clean clone with an empty HOME (2026-12-24, on
+f53e196, the comparator's bias change; 32 min 14 s on 6cafff1, which changed only comments and text
+since, with the same figures), every bench on the extracted views, with the model, seqbench and
+seqflow benches; its figures and verdicts are those of the results table. That is over the
+specification's 30-minute aim: the benches ran about twice as slowly as before on this machine
+(above), while the comparator_bias bench adds about 30 s a corner. Earlier runs: 23 min 17 s and 20
+min 0 s before the comparator's bias change, 22 min 11 s before its offset change, 18 min 56 s
+before the model and the logic's benches, 16 min 35 s with schematic views only.
 
 ## References
 
